@@ -3,13 +3,16 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/sylvan_peak.toml
+LIBERTY    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist clean
+.PHONY: all build netlist rtl power convert test signoff clean
 
-all: netlist
+all: build convert
+
+build: netlist rtl power
 
 # netlist every leaf block
 netlist: $(NETLISTS)
@@ -18,6 +21,35 @@ netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p netlist $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist/$*.spice: no .subckt line"; rm -f $@; exit 1; }
+
+# compile the logic for d_cosim
+rtl: build/rtl/sar_logic.vvp
+
+build/rtl/sar_logic.vvp: rtl/sar_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# synthesise the logic and estimate its supply current
+power: build/rtl/logic_power.spice
+
+build/rtl/sar_logic_synth.v: rtl/sar_logic.sv scripts/synth_logic.tcl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -c scripts/synth_logic.tcl $@
+
+build/rtl/logic_power.spice: build/rtl/sar_logic_synth.v scripts/logic_power.tcl
+	LOGIC_NETLIST=$< LOGIC_POWER=$@ sta -no_init -exit scripts/logic_power.tcl > build/rtl/power.log
+	@tail -1 build/rtl/power.log
+
+# convert the four bench events at typical
+convert: build
+	signoff sim $(CONFIG) convert --corner tt --samples 0 | tee build/convert_tt.log
+	@grep '^event' build/signoff/sylvan_peak.sim.convert/spec/convert/tt/run.log
+
+# run what CI runs
+test: build signoff
+
+signoff: build
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf netlist build

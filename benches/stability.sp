@@ -1,0 +1,68 @@
+* holder loop stability
+* Holds peak_holder, track_switch (open) and cdac with the comparator input loads.
+* The loop is broken at hold, and a DC current drawn from hold sets the pass device current.
+
+vsup vdd 0 {vdd}
+vsrc src 0 0.45
+rsrc src vin 300
+vref_src vref_ideal 0 0.8
+rref vref_ideal vref 10
+xbias vdd 0 ib ib_peak ib_trig ib_preamp bias
+vcmsource vcm_source 0 0.4
+rvcm vcm_source vcm 5k
+cvcm vcm 0 10p
+
+* controls low: OTA active, switch open
+rpark park 0 100
+rready ready 0 100
+rtrack track 0 100
+
+xhold vin fb hold park ready ib vdd 0 peak_holder
+xswitch vin hold track vdd 0 track_switch
+xdac hold 0 vref vref vref vref vref vref vref vref vref 0 cdac
+xpeak vin hold ib_peak peak vdd 0 peak_comparator
+xpreamp hold vcm preamp_p preamp_n ib_preamp vdd 0 preamp
+cpeak peak 0 5f
+
+* loop break
+lbreak hold fb 1g
+cinject fb inject 1
+vinject inject 0 dc 0 ac 1
+iload hold 0 dc 10u
+
+.control
+set num_threads=1
+save v(hold) v(fb)
+let failed = 0
+foreach current 10u 300u
+  alter iload dc = $current
+  ac dec 40 10 1g
+  let loop = -v(hold)/v(fb)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let ugf = -1
+  let phase_at_ugf = -1000
+  let gain_low = -1000
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
+  meas ac gain_low find loop_db at=10
+  if ugf < 0
+    let failed = 1
+  end
+  if phase_at_ugf < -900
+    let failed = 1
+  end
+  let pm = 180 + phase_at_ugf
+  let ugf_mhz = ugf/1e6
+  echo "pass device at $current"
+  echo "dc_gain_db = $&gain_low"
+  echo "unity_gain_mhz = $&ugf_mhz"
+  echo "phase_margin_deg = $&pm"
+  destroy all
+end
+if failed > 0
+  echo "phase_margin_deg = -999"
+  echo "stability: a measurement failed"
+end
+.endc
+.end
