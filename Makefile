@@ -8,7 +8,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; 
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlist rtl power convert test signoff clean
+.PHONY: all build netlist rtl power convert test signoff review clean
 
 all: build convert
 
@@ -34,7 +34,7 @@ power: build/rtl/logic_power.spice
 
 build/rtl/sar_logic_synth.v: rtl/sar_logic.sv scripts/synth_logic.tcl
 	@mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -c scripts/synth_logic.tcl $@
+	LOGIC_NETLIST=$@ yosys -q -l build/rtl/synth.log -c scripts/synth_logic.tcl
 
 build/rtl/logic_power.spice: build/rtl/sar_logic_synth.v scripts/logic_power.tcl
 	LOGIC_NETLIST=$< LOGIC_POWER=$@ sta -no_init -exit scripts/logic_power.tcl > build/rtl/power.log
@@ -53,3 +53,13 @@ signoff: build
 
 clean:
 	rm -rf netlist build
+
+# design-review runs outside CI: a pulse during a conversion and an
+# over-range pulse at tt, and the clock phase stepped over one period at ss_cold
+REVIEW := benches/review/review.toml
+review: build
+	@mkdir -p build/review
+	signoff sim $(REVIEW) late_pulse --corner tt --samples 0 | tee build/review/late_pulse.log
+	signoff sim $(REVIEW) over_range --corner tt --samples 0 | tee build/review/over_range.log
+	signoff sim $(REVIEW) convert --corner ss_cold --samples 0 \
+	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase.log

@@ -8,7 +8,8 @@ vrefsource vref_source 0 0.8
 rref vref_source vref 10
 
 * 60 MHz clock, reset and force
-vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 8.133n 16.6667n)
+.param clock_delay = 5n
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 0.2n 0.2n 8.133n 16.6667n)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd})
 rreset reset_source rst_n 50
@@ -47,15 +48,19 @@ cload0 code0 0 5f
 .control
 run
 
-* event starts, in bench order 0.3, 0.5, forced zero, 0.1 V
+* event starts and nominal amplitudes, in bench order 0.3, 0.5, forced zero, 0.1 V
 let starts = vector(4)
 let starts[0] = 100e-9
 let starts[1] = 600e-9
 let starts[2] = 1100e-9
 let starts[3] = 1600e-9
+let amplitudes = vector(4)
+let amplitudes[0] = 0.3
+let amplitudes[1] = 0.5
+let amplitudes[2] = 0
+let amplitudes[3] = 0.1
 let codes = vector(4)
-let peaks = vector(4)
-let done = vector(4)
+let in_time = vector(4)
 let top_min = 10
 let top_max = -10
 let half = supply / 2
@@ -64,8 +69,11 @@ let code = (v(code9) * 512 + v(code8) * 256 + v(code7) * 128 + v(code6) * 64 + v
 let failed = 0
 
 * measure each event
+* The code is read 3 ns after ready rises. The event counts as in time when
+* the code comes before t0 + 340 ns and, at that time, the switch is closed
+* and the top plate is back within 1/2 LSB of vin.
 let n = 0
-while n < 4
+while n lt 4
   let t0 = starts[n]
   let t_reset = t0 + 340e-9
   let t_open = t0 - 5e-9
@@ -81,13 +89,8 @@ while n < 4
   let vin_at_reset = -1
   meas tran vin_at_reset find v(vin) at=$&t_reset
 
-  let peak_value = -1
-  if t_ready gt t0
-    meas tran peak_value max v(vin) from=$&t0 to=$&t_ready
-  end
-
-  if t_trigger lt 0 or t_ready lt 0 or peak_value lt 0 or track_at_reset lt 0
-    echo "event $&n: a measure failed"
+  if t_trigger lt 0 or t_ready lt 0 or track_at_reset lt 0 or top_at_reset lt 0
+    echo "event $&n: no trigger, no code or no reset"
     let failed = failed + 1
   else
     let t_code = t_ready + 3e-9
@@ -109,28 +112,42 @@ while n < 4
       let top_max = high
     end
     let codes[n] = code_value
-    let peaks[n] = peak_value
     let settled = abs(top_at_reset - vin_at_reset) le (lsb / 2)
-    let in_time = (t_ready lt t_reset) and (track_at_reset gt half)
-    let plausible = abs(code_value - peak_value / lsb) lt 51
-    let done[n] = settled and in_time and plausible
-    echo "event $&n: code $&code_value, peak $&peak_value V, ready at $&t_ready s, reset error $&top_at_reset - $&vin_at_reset V"
+    let in_time[n] = (t_ready lt t_reset) and (track_at_reset gt half) and settled
+    let ready_ns = (t_ready - t0) * 1e9
+    let reset_error_mv = (top_at_reset - vin_at_reset) * 1e3
+    echo "event $&n: code $&code_value, ready $&ready_ns ns after the start, top plate minus vin $&reset_error_mv mV at t0 + 340 ns"
   end
   let n = n + 1
 end
 
-* figures
 if failed gt 0
   echo "converted = 0"
   quit 1
 end
-let converted = mean(done) * length(done)
+
+* count converted events
+* A pulse's code must lie above the zero code by its amplitude within 51 LSB
+* (5 % of full scale), and the zero code must lie below the 0.1 V code.
 let zero_code = codes[2]
+let converted = 0
+let n = 0
+while n lt 4
+  let expected = amplitudes[n] / lsb
+  let found = codes[n] - zero_code
+  let plausible = abs(found - expected) lt 51
+  if n eq 2
+    let plausible = (zero_code gt 0) and (zero_code lt codes[3])
+  end
+  let converted = converted + (plausible and in_time[n])
+  let n = n + 1
+end
+
+* code and gain errors against the nominal amplitudes
 let full_span = codes[1] - zero_code
-let full_input = peaks[1] - peaks[2]
-let error_300 = (codes[0] - zero_code) - full_span * (peaks[0] - peaks[2]) / full_input
-let error_100 = (codes[3] - zero_code) - full_span * (peaks[3] - peaks[2]) / full_input
-let gain_error = (full_span * lsb / full_input - 1) * 100
+let error_300 = (codes[0] - zero_code) - full_span * 0.3 / 0.5
+let error_100 = (codes[3] - zero_code) - full_span * 0.1 / 0.5
+let gain_error = (full_span * lsb / 0.5 - 1) * 100
 echo "converted = $&converted"
 echo "code_error_lsb = $&error_300"
 echo "code_error_lsb = $&error_100"

@@ -31,3 +31,129 @@ Holder offset of either sign
    clock cycle after the switch opens, in both event types, and restores it
    as trial 1 starts. The holder then always charges from below its balance
    point, and the constant step is taken off the code in the logic.
+
+Bias, reference and array drivers
+---------------------------------
+
+Slow vref switch
+   With standard-Vt switches (NMOS W 2, PMOS W 4, L 0.15) the major carry
+   took 16.2 ns to settle at ss_cold and dipped the top plate by 190 mV at
+   ss_hot. The vref switch has only 0.8 V of PMOS gate drive, and the NMOS
+   loses most of its overdrive to body effect near vref at the slow, cold
+   corner. The switch is now a transmission gate of lvt devices (W 8 and
+   W 20, L 0.35) with gate buffers twice as wide, which settles the major
+   carry in 5.93 ns at ss_cold (``dac_settle``) and cuts the dip to 40 mV.
+
+Bias current off target
+   With a 16.2 kOhm resistor the beta multiplier gave 4.32 uA at tt instead
+   of 5 uA. The core runs in moderate inversion, so the current scales nearly
+   as 1/R rather than 1/R squared. The resistor was cut to 14.4 kOhm, which
+   gives 5.02 uA (``startup``, tt). The output follows the PTAT-like core
+   from 3.75 uA (ss_cold) to 6.96 uA (ff_hot).
+
+Start-up path checked
+   A copy of the bias with its start-up device disabled stayed at about 5 pA,
+   and ``startup`` printed ``settle_us = 999`` for both ramps, so a bias that
+   never starts fails the bench.
+
+Comparators
+-----------
+
+Slow latch
+   The first latch decided in 2.97 ns at tt. The preamp output sat at 0.65 V,
+   which left a standard-Vt NMOS input pair almost no gate drive. An lvt input
+   pair and a higher preamp load (output near 0.9 V) bring the decision to
+   0.78 ns (``comparator``, tt).
+
+Latch memory
+   At ff_hot both 1 mV trials repeated the previous cycle's sign. The NAND
+   set-reset latch loaded the two StrongARM outputs unequally, depending on
+   its held state, so the side that had lost kept losing. Equal inverters now
+   buffer both outputs into a NOR set-reset latch.
+
+Trigger and peak comparators latching up
+   With the cross-coupled load 1.2 times the diode load, the trigger had more
+   than 10 mV of hysteresis and took 14 ns, because its first stage latched.
+   A ratio near 1 made the peak comparator slow (7 ns) for the same reason.
+   Both now use a ratio of 0.42.
+
+Peak flag slow at ss_cold
+   The 0.5 V pulse took 16 ns to flag at ss_cold. With hold at 0.7 V the
+   standard-Vt PMOS pair pushed its tail to within 0.15 V of the 1.7 V supply,
+   out of saturation. The pair and its loads are now lvt devices.
+
+Peak comparator offset
+   Over ten fixed-seed samples the peak comparator's static threshold spreads
+   with about 14 mV sigma, against 1.5 mV for holder and comparator together.
+   The input pair, the loads and the mirror contribute about equally, and
+   sizing alone cannot reach the budget within 20 fF on hold and 5 ns of
+   delay. Offset cancellation during idle tracking is needed.
+
+Peak holder and track switch
+----------------------------
+
+Stage 1 level too high for the class-AB gate
+   With the pull-up's gate driven straight from stage 1, stage 1 had to sit
+   near 1.0 V, above the pair's tail at a low hold level. The input device
+   went into triode, giving 41 dB of gain and 111 mV of offset. An lvt
+   follower now shifts stage 1 down to the pull-up's gate.
+
+Pull-up too weak
+   A W 12, L 0.15 pull-up could not source 300 uA, and hold went negative in
+   the 300 uA operating point. It is now W 80, L 0.35.
+
+Ready level by tail-off
+   Parking the OTA by turning its tail off left the anode at hold - 0.05 V,
+   and the release slewed about 0.5 V through the Miller capacitor, so the
+   held value was 70 mV low. In ready the OTA now stays active with its
+   inverting input switched from fb to the anode less a 0.25 V shift, which
+   holds the pass device just below conduction.
+
+Ready loop oscillation
+   That ready loop oscillated rail to rail, because the large zero resistor
+   undoes the Miller pole splitting when the anode is lightly loaded. A
+   switch shorts the zero resistor while ready.
+
+Plain Miller compensation
+   Miller compensation alone gave 12 to 25 degrees at 10 uA through the pass
+   device. A 100-square res_high_po zero resistor with a 0.8 pF Miller
+   capacitor gives 67 degrees at 10 uA and 50 degrees at 300 uA
+   (``stability``, tt).
+
+First event read low
+   The ready loop had not settled after power-up, so the first event read
+   low. The holder benches start in idle tracking with the first event at
+   300 ns.
+
+Peak comparator offset cancelled
+   The peak comparator now nulls its offset while ``track`` is high, with
+   the hold-side input at vin through the closed switch. A nulling device at
+   the first stage's output stores the pair, mirror and tail mismatch on a
+   24 x 24 um MIM capacitor, and the second stage stores its own offset on a
+   coupling capacitor. The 6.5 mV design threshold is applied after storage
+   by a 1 x 1 um kick capacitor, and a mask keeps the flag low while tracking
+   and for 2 ns after ``track`` falls. Over ten fixed-seed samples at tt the
+   static threshold spreads with 0.55 mV sigma, against about 14 mV before
+   (``peak_comparator_check``). The comparator gained the port ``track``.
+
+Peak comparator input pair in triode
+   The first offset-cancelled comparator had only 0.1 V of drain headroom on
+   its input pair at a 0.2 V input, so its first-stage gain was 2 to 3 and its
+   thresholds came out at 12 to 45 mV. The pair's bodies moved to vdd, the
+   loads to moderate inversion, and the tail to 15 uA.
+
+Threshold kick too strong
+   A 2 x 2 um kick capacitor against a 13 x 13 um store gave about 45 mV of
+   threshold. A 1 x 1 um kick against a 24 x 24 um store gives the design
+   value.
+
+Nulling both stages in one loop
+   A single fast loop over both stages (about 2 ns) stored the lag of hold
+   behind vin on the leading edge, so the 0.5 V pulse flagged at -6 mV. Each
+   stage now stores its own offset, and the nulling loop's time constant is
+   about 20 ns.
+
+Threshold spread from the nulling current
+   With a 3:4 mirror the nulling current was 1.9 uA with 9 % spread, which
+   spread the threshold with 1.1 mV sigma. A 1:2 mirror (about 3.7 uA) gives
+   0.55 mV sigma and a faster flag.

@@ -2,7 +2,7 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set output [lindex $::argv 0]
+set output $::env(LOGIC_NETLIST)
 
 # read and map
 read_slang rtl/sar_logic.sv

@@ -16,7 +16,7 @@ xreference vref vcm vtrig vss reference
 * switch is closed and released as it opens.
 xswitch vin top track vdd vss track_switch
 xholder vin top top park track ib_holder vdd vss peak_holder
-xpeak vin top ib_peak peak vdd vss peak_comparator
+xpeak vin top track ib_peak peak vdd vss peak_comparator
 xtrigger vin vtrig ib_trig trig vdd vss trigger_comparator
 
 * array and comparator
