@@ -20,7 +20,7 @@ rtrack track 0 100
 xhold vin fb hold park ready ib vdd 0 peak_holder
 xswitch vin hold track vdd 0 track_switch
 xdac hold 0 vref vref vref vref vref vref vref vref vref 0 cdac
-xpeak vin hold ib_peak peak vdd 0 peak_comparator
+xpeak vin hold track ib_peak peak vdd 0 peak_comparator
 xpreamp hold vcm preamp_p preamp_n ib_preamp vdd 0 preamp
 cpeak peak 0 5f
 

@@ -48,9 +48,10 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=boot_top}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l26 lab=boot_top}
 T {top plate onto gate} 1180 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MONN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls gate_ctl to the bottom plate, so MON and MONP see vdd, not vin + vdd} 1380 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l27 lab=gate_ctl}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l28 lab=track}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l29 lab=boot_bot}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l30 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MONP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l31 lab=gate_ctl}
