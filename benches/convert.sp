@@ -13,13 +13,15 @@ vclock clock_source 0 pulse(0 {vdd} {clock_delay} 0.2n 0.2n 8.133n 16.6667n)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd})
 rreset reset_source rst_n 50
-vforce force_source 0 pwl(0 0 1100n 0 1100.2n {vdd} 1125n {vdd} 1125.2n 0)
+vforce force_source 0 pwl(0 0 1400n 0 1400.2n {vdd} 1425n {vdd} 1425.2n 0)
 rforce force_source force 50
 
 * shaped pulses, CR-RC with tau = 50 ns on a 0.2 V baseline, behind 300 Ohm
+* The first event waits 350 ns after reset, so the holder's ready loop has
+* settled from the operating point.
 .param tau = 50n
 .func crrc(t0) {max(time - t0, 0) / tau * exp(1 - max(time - t0, 0) / tau)}
-bpulse pulse_source 0 v = 0.2 + 0.3 * crrc(100n) + 0.5 * crrc(600n) + 0.1 * crrc(1600n)
+bpulse pulse_source 0 v = 0.2 + 0.3 * crrc(400n) + 0.5 * crrc(900n) + 0.1 * crrc(1900n)
 rsource pulse_source vin 300
 
 xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
@@ -43,17 +45,17 @@ cload0 code0 0 5f
 .csparam supply = {vdd}
 .save v(vin) v(ready) v(xdut.track) v(xdut.top) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 0.1n 2000n
+.tran 0.1n 2300n
 
 .control
 run
 
 * event starts and nominal amplitudes, in bench order 0.3, 0.5, forced zero, 0.1 V
 let starts = vector(4)
-let starts[0] = 100e-9
-let starts[1] = 600e-9
-let starts[2] = 1100e-9
-let starts[3] = 1600e-9
+let starts[0] = 400e-9
+let starts[1] = 900e-9
+let starts[2] = 1400e-9
+let starts[3] = 1900e-9
 let amplitudes = vector(4)
 let amplitudes[0] = 0.3
 let amplitudes[1] = 0.5

@@ -19,10 +19,10 @@ vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd})
 rreset reset_source rst_n 50
 rforce force 0 50
 
-* one 0.5 V event in a 500 ns period
+* one 0.5 V event in a 500 ns period, after the holder has settled
 .param tau = 50n
 .func crrc(t0) {max(time - t0, 0) / tau * exp(1 - max(time - t0, 0) / tau)}
-bpulse pulse_source 0 v = 0.2 + 0.5 * crrc(200n)
+bpulse pulse_source 0 v = 0.2 + 0.5 * crrc(400n)
 rsource pulse_source vin 300
 
 xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
@@ -30,17 +30,17 @@ xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
 
 .csparam logic_ua = {logic_current_ua}
 .save i(vdd) v(ready)
-.tran 0.1n 700n
+.tran 0.1n 900n
 
 .control
 run
 
 * average over the event period
 let vdd_current = 1
-meas tran vdd_current avg i(vdd) from=200n to=700n
+meas tran vdd_current avg i(vdd) from=400n to=900n
 let analog_ua = -vdd_current * 1e6
 let conversions = -1
-meas tran conversions when v(ready)=0.9 rise=1 td=200n
+meas tran conversions when v(ready)=0.9 rise=1 td=400n
 if analog_ua lt 0 or conversions lt 0
   echo "supply: no conversion or no current figure"
   quit 1

@@ -157,3 +157,49 @@ Threshold spread from the nulling current
    With a 3:4 mirror the nulling current was 1.9 uA with 9 % spread, which
    spread the threshold with 1.1 mV sigma. A 1:2 mirror (about 3.7 uA) gives
    0.55 mV sigma and a faster flag.
+
+Ground-referenced level shift to the pull-up
+   The first holder shifted stage 1 down to the class-AB pull-up's gate with
+   an lvt follower referenced to ground, while the pull-up needs a drive
+   referenced to vdd. At ff_hot the pull-up could not be turned off, so the
+   pass device ran at Vgs 0.55 V in ready and pumped hold to 0.64 V, and at
+   ss_cold its gate could not fall far enough for 300 uA. The needed shift
+   ran from 0.45 V to 0.85 V over the corners, more than one follower
+   covers. The first stage is now a folded cascode whose lvt mirror load is
+   referenced to vdd, and it drives the pull-up directly. This also cured
+   the -25 mV pedestal at tt, which was the first stage's low gain.
+
+Anode far below hold while parked
+   After the 0.5 V event at tt the anode fell to hold - 0.55 V during park,
+   because the anode sink drew as much current as the follower that holds it
+   up. The follower now carries more current than the sink in every state,
+   and the drop is at most 135 mV (``peak_hold``, ff_hot).
+
+Parking pumped hold up
+   As stage 1 jumped to vdd at park, it kicked the anode up through the
+   Miller capacitor, and hold rose by 34 mV at ss_cold. A pfet and nfet pair
+   now opens the Miller branch while parked. A pfet alone cut the phase
+   margin at 300 uA below zero.
+
+Slow release from ready
+   The resistor level shift held the pass device 0.15 V further from
+   conduction than planned. The ready level now comes from a half-width
+   replica of the pass device, which gives about 2 uA at every corner.
+
+Phase margin at 300 uA
+   The margin fell as the pull-up's transconductance rose with current. A
+   small source resistor on the pull-up and a shorter nulling resistor give
+   58 degrees or more at 10 uA and 300 uA at every corner (``stability``).
+
+Gate stress in the bootstrap
+   The device that pulls the switch's control node low went to vss, so two
+   devices saw vin + vdd (up to 2.4 V) across their oxide. It now goes to
+   the bootstrap capacitor's bottom plate, which limits the stress to about
+   vdd + 20 mV.
+
+Anode turn-off after the peak
+   At the corners the holder misses peak-hold error by up to 22 mV
+   (``peak_hold``, ff_hot). After the peak the anode turns off slowly, so
+   hold keeps rising, and the anode's fall couples into hold through the
+   pass device's drain to p-well capacitance. A class-AB pull-down of the
+   anode, clamped near conduction, is the fix being tried.
