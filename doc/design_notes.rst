@@ -15,9 +15,9 @@ Logic
 
 Logic supply current is above its budget
    OpenSTA's ``report_power`` on the synthesised logic at 60 MHz with the
-   default input activity gives 261 uW, or 145 uA at 1.8 V, against 40 uA in
-   the plan. About 70 % is clock-pin power of the 47 flops, which see every
-   clock edge even while the converter waits. The total still fits the
+   default input activity gives 151 uA at 1.8 V (``make power``), against
+   40 uA in the plan. About 70 % is clock-pin power of the flops, which see
+   every clock edge even while the converter waits. The total still fits the
    specification's 500 uA (see the supply bench). Gating the clock of the
    search register outside a conversion is the intended fix, once the routed
    flow gives a figure to judge it by.
@@ -197,9 +197,72 @@ Gate stress in the bootstrap
    the bootstrap capacitor's bottom plate, which limits the stress to about
    vdd + 20 mV.
 
-Anode turn-off after the peak
-   At the corners the holder misses peak-hold error by up to 22 mV
-   (``peak_hold``, ff_hot). After the peak the anode turns off slowly, so
-   hold keeps rising, and the anode's fall couples into hold through the
-   pass device's drain to p-well capacitance. A class-AB pull-down of the
-   anode, clamped near conduction, is the fix being tried.
+Spurious current from the p-well diode model
+   After the second pass the holder missed peak-hold error by up to 22 mV at
+   the corners (``peak_hold``, ff_hot), which looked like slow anode turn-off.
+   Measuring every branch into hold with 0 V sources showed instead that the
+   kit's pw2dn diode model, which stood for the pass device's p-well to deep
+   n-well junction, injected 1.5 to 2 uA into hold for tens of ns, with a
+   sign that changed from event to event. The same diode with its series
+   resistance set to zero gave the same result as no diode, and splitting it
+   into smaller diodes made it worse. Removing it alone took the ff_hot error
+   to -2.7 to +2.2 mV. The junction (about 20 fF) is now a linear estimate in
+   the wire-load file. An extracted layout will bring the junction back on
+   the kit's model, so the model's behaviour must be checked again then.
+
+Miller slew at ss_cold
+   At ss_cold the 0.5 V pulse read 17 mV low, because the pass current
+   stopped at about 100 uA. The Miller slew limits it, and the bias block
+   gives the tail only about 2.7 uA a unit there instead of 5 uA. The Miller
+   capacitor went from 28 x 28 um to 26 x 26 um and the tail from W 16 to
+   W 20, which leaves -4.7 mV at ss_cold. A smaller capacitor or a larger
+   tail fixed ss_cold but let hold overshoot before the input peak at
+   ff_hot, so the flag came up to 3.7 ns early.
+
+Pulse pedestal against flat pedestal
+   A pulse is held 5 to 9 mV higher than a flat input at four corners,
+   because the loop overshoots after the peak as the pass current falls. The
+   zero code comes from a flat input, so the difference appears as code
+   error. Raising the ready current closed the gap but fired the flag up to
+   18.7 ns early and lifted vin by 4 mV in idle tracking, so it was not
+   taken.
+
+Whole converter
+---------------
+
+First event read before the holder settled
+   With the first pulse 50 ns after reset, its code came 50 ns late and
+   32 LSB low at tt (``convert``), and 67 ns late at ss_cold. The holder's
+   ready loop had not settled from the operating point. The converter
+   benches now start their first event 350 ns after reset, inside the 2.3 us
+   that the plan gives the whole-converter run.
+
+Ready current disturbs the reset
+   The holder's ready level lets about 2 uA through the pass device while the
+   switch is closed. Through the switch that puts the top plate 0.2 mV off
+   vin, and with the 0.5 V pulse's tail still falling at 0.18 mV/ns at
+   t0 + 340 ns the top plate is 0.44 mV from vin (limit 1/2 LSB, 0.39 mV).
+   At ff_hot every event misses the reset this way although its code is
+   exact. The plan's ready level (Vgs about Vth - 0.15 V) draws a small
+   fraction of that current.
+
+0.5 V pulse held low in the converter
+   The holder's own bench holds the 0.5 V pulse within 2.4 mV, but in the
+   converter it reads 16 LSB low at tt. A run with the anode saved showed
+   the top plate stopping 5 mV short of the 0.70 V peak on the steep edge and
+   then drooping 7 mV before park, as the anode falls by about 0.3 V and
+   couples into hold through the pass device's gate and drain. The holder
+   bench parks 17 ns later after the pulse start than the converter does for
+   this pulse. Whether that explains the difference is not checked yet.
+
+Ready current lowered, with a cost in code error
+   With the third-pass holder the codes were within 5 LSB at tt, but the
+   0.5 V event missed its reset by 0.0001 mV at tt, and every event missed
+   at ff_hot, because of the 2 uA ready current described above. The
+   current source that biases the ready replica (MSH) is now four times
+   longer, so the pass device idles near 0.5 uA. All four events then
+   convert at tt and ff_hot, with the top plate at most 0.29 mV from vin at
+   t0 + 340 ns. The forced zero now reads lower against the pulses, so the
+   code error grows from 4.8 to 6.6 LSB at tt and to 10.4 LSB at ff_hot.
+   The gap is the holder's overshoot after a pulse's peak, which a flat
+   input does not have.

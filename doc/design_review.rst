@@ -27,7 +27,8 @@ changed the plan. The last column names the bench or run that covers it, and
        (vin above 0.25 V) opens it, and ``peak`` is accepted only after a
        rising ``trig``.
      - ``convert`` (rows converts_typical and converts), events 0.3, 0.5,
-       forced zero, 0.1 V at every corner.
+       forced zero, 0.1 V at every corner. ``make review``: a pulse during a
+       conversion (below).
    * - DR2
      - serious
      - Holder offset +1.5 mV with the OTA released while the switch is
@@ -84,16 +85,16 @@ changed the plan. The last column names the bench or run that covers it, and
        synchroniser flop or a slow reset misses it.
      - Idle tracking resumes one cycle after the code (at most 310 ns). The
        source is 300 Ohm, so the reset time constant stays under 4.6 ns.
-     - ``convert`` (reset by 340 ns). The clock-phase sweep at ss_cold is
-       not run yet.
+     - ``convert`` (reset by 340 ns). ``make review``: the clock phase
+       stepped over one period at ss_cold (below).
    * - DR9
      - minor
      - A fixed park level leaves an empty window for an over-range peak, and
        leaks 0.4 uA at ff_hot.
      - The park level follows the hold node, with the pass device's Vgs at
        most Vth - 0.35 V while converting.
-     - ``peak_hold`` at ff_hot, ``convert`` top-plate rows. The 0.6 V
-       over-range pulse is not run yet.
+     - ``peak_hold`` at ff_hot, ``convert`` top-plate rows. ``make review``:
+       a 0.6 V over-range pulse (below).
    * - DR10
      - minor
      - The 0.5 V pulse's steepest edge needs 227 to 277 uA, beyond a 150 uA
@@ -119,3 +120,32 @@ changed the plan. The last column names the bench or run that covers it, and
        its balance point. The logic takes the group's step off the code.
      - ``convert`` code_error_mismatch. A holder with a forced -4.5 mV
        offset is not run yet.
+
+Runs outside CI
+---------------
+
+``make review`` runs these on the schematic with ``benches/review/review.toml``.
+The figures below come from one such run of the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Finding
+     - Run
+     - Result
+   * - DR1
+     - 0.3 V pulse at 100 ns, a 0.2 V pulse at 250 ns during its conversion,
+       then a 0.1 V pulse at 700 ns, tt (``late_pulse``)
+     - Two codes, 640 and 387. The pulse during the conversion starts
+       nothing, and the 0.1 V code equals the one in ``convert``, ready
+       272.9 ns after its start.
+   * - DR8
+     - ``convert`` at ss_cold with the first clock edge at 1, 5, 9 and 13 ns
+     - All four events converted and reset by 340 ns at every phase. Code
+       error 2.2 to 7.6 LSB, gain error -0.16 %.
+   * - DR9
+     - 0.6 V pulse (0.8 V peak, above full scale) then a 0.1 V pulse, tt
+       (``over_range``)
+     - Code 991 (the holder stops 26 mV short of the 0.8 V peak), top plate
+       at most 0.86 V. The next 0.1 V pulse converts to 387 as usual.

@@ -11,6 +11,12 @@
 * top-plate strap over each unit's own bottom plate, plus taps to the front end
 ctop top vss 20f
 
+* pass device's p-well to deep n-well junction, about 48 um2 at 1.1 to 1.6 V
+* reverse bias. It stands here as a linear estimate because the kit's pw2dn
+* diode model passes microamperes of spurious current into hold in ngspice
+* transients.
+cpwell top vss 20f
+
 * input to switch, holder and both comparators, 200 um
 cvin vin vss 20f
 

@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l58 lab=casc}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l60 lab=vss}
 T {cascode gate, folds sit near 0.25 V} 780 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l61 lab=tail_top}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l64 lab=vdd}
-T {tail, 8 x 5 uA} 980 295 0 0 0.2 0.2 {}
+T {tail, 10 x 5 uA, above the fold sinks for more input gm at the same supply current} 980 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l66 lab=park}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l77 lab=fold1}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l78 lab=nb}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}
-T {fold sinks, one tail current each} 380 545 0 0 0.2 0.2 {}
+T {fold sinks, 8 x 5 uA each, so the first stage draws twice this whatever the tail} 380 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MS2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l81 lab=fold2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l82 lab=nb}
@@ -192,10 +192,10 @@ C {devices/lab_pin.sym} 780 750 0 0 {name=l128 lab=ready}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l129 lab=zero}
 C {devices/lab_pin.sym} 820 750 0 0 {name=l130 lab=vss}
 T {shorts RZ so the ready loop sees plain Miller compensation} 780 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 750 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 750 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 720 0 0 {name=l131 lab=zero}
 C {devices/lab_pin.sym} 1000 780 0 0 {name=l132 lab=anode}
-T {Miller capacitor} 980 795 0 0 0.2 0.2 {}
+T {Miller capacitor, 26 x 26 trades the 0.5 V edge at ss against the overshoot at ff_hot, where a larger overshoot raises the peak flag before the input peak} 980 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 750 0 0 {name=MCS L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 780 0 0 {name=l133 lab=stage1_rz}
 C {devices/lab_pin.sym} 1780 750 0 0 {name=l134 lab=park}
@@ -259,12 +259,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1250 0 0 {name=CSH model=cap_mim_m3_1 W=7 
 C {devices/lab_pin.sym} 200 1220 0 0 {name=l173 lab=anode}
 C {devices/lab_pin.sym} 200 1280 0 0 {name=l174 lab=ready_level}
 T {cancels the pole of MRP and the pair gate} 180 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MSH L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MSH L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1220 0 0 {name=l175 lab=ready_level}
 C {devices/lab_pin.sym} 380 1250 0 0 {name=l176 lab=nb}
 C {devices/lab_pin.sym} 420 1280 0 0 {name=l177 lab=shift_low}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l178 lab=vss}
-T {quarter unit, about 1 uA} 380 1295 0 0 0.2 0.2 {}
+T {long quarter unit, about 0.25 uA, so the pass device idles near 0.5 uA in ready} 380 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MSS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 0 {name=l179 lab=shift_low}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l180 lab=ready}
@@ -276,10 +276,9 @@ C {devices/lab_pin.sym} 780 1250 0 0 {name=l184 lab=anode}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l185 lab=hold}
 C {devices/lab_pin.sym} 820 1250 0 0 {name=l186 lab=hold}
 T {pass device, own p-well in deep n-well, W = 40 keeps Vgs low enough for 300 uA at 1.7 V} 780 1295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1000 1250 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=48 perim=28 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1280 0 0 {name=l187 lab=hold}
-C {devices/lab_pin.sym} 1000 1220 0 0 {name=l188 lab=vdd}
-T {p-well to deep n-well, 6 x 8 um well} 980 1295 0 0 0.2 0.2 {}
+T {The p-well to deep n-well junction under MP (6 x 8 um, about 15 fF to vdd) is not drawn.
+The kit's pw2dn diode model injects up to 2 uA of numerical current into hold in ngspice transients,
+so the junction is left to the extracted layout.} 980 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1200 1250 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=72 perim=34 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1280 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1200 1220 0 0 {name=l190 lab=vdd}

@@ -23,9 +23,53 @@ The converter waits in idle tracking with the track switch closed, so the array 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice (no layout exists yet) and names the run that made it. RESULTS_TABLE
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples at tt, from `signoff run signoff/sylvan_peak.toml`.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| converts_typical | 4 events | 4 | tt | met |
+| converts | 4 events | 4 | every corner | met |
+| top_plate_low | at least 0 V | 0.176 V | ss_cold | met |
+| top_plate_high | at most 1.7 V | 0.760 V | ff_hot | met |
+| peak_hold_error | within 2.5 mV | -5.1 mV | ss_cold (tt: -2.0 mV) | pending |
+| peak_flag_delay | 0 to 40 ns | 2.6 to 26.6 ns | ff_hot, ss_hot | met |
+| code_error | within 5 LSB | 10.4 LSB | ff_hot (tt: 6.6 LSB) | pending |
+| gain_error | within 3 % | 4.4 % | ff_hot (tt: 2.7 %) | pending |
+| latch_decision | at most 3 ns | 2.04 ns | ss_cold | met (schematic; the row asks for the extracted layout) |
+| supply_current | at most 500 uA | 429 uA | tt (logic 151 uA from OpenSTA) | met |
+| peak_flag_delay_mismatch | 0 to 40 ns | 4.4 to 32.4 ns | 10 samples | met |
+| peak_hold_error_mismatch | within 2.5 mV | -3.2 mV | 10 samples | pending |
+| code_error_mismatch | within 5 LSB | 8.6 LSB | 4 samples | pending |
+| peak_loop_phase_margin | at least 45 deg | 56.3 deg | ff_hot | met |
+| bias_startup | at most 5 us | 1.86 us | ff_cold | met |
+| dnl, model_agreement, logic and flow rows | | not built yet | | pending |
+| latch_decision_fast (stretch) | at most 1.5 ns | 2.04 ns | ss_cold | missed |
+
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Blocks
+
+Leaf blocks are xschem schematics in `xschem/`, netlisted by `make` into `netlist/`. The levels above them are hand-written SPICE in `spice/`.
+
+| Block | Ports | Content |
+|---|---|---|
+| bias | vdd vss ib_holder ib_peak ib_trig ib_preamp | Beta multiplier on res_high_po with start-up, each output sinks 5 uA |
+| reference | vref vcm vtrig vss | vref decoupling, res_high_po divider for vcm = vref/2 and vtrig = 5 vref/16 |
+| peak_holder | vin fb hold park ready ib vdd vss | Two-stage Miller OTA with folded-cascode first stage and class-AB pull-up, diode-connected nfet_01v8_lvt pass device with its body on hold, hold follower for the park level |
+| track_switch | vin hold track vdd vss | Bootstrapped NMOS switch |
+| peak_comparator | vin hold track ib peak vdd vss | Continuous-time comparator with a 6.5 mV threshold, offset stored while `track` is high |
+| trigger_comparator | vin vtrig ib trig vdd vss | Continuous-time comparator with a little hysteresis |
+| cdac | top b9 ... b0 vss | 1023 binary-weighted cap_mim_m3_1 units of 8 fF and one terminating unit |
+| dac_driver | d bot vref vdd vss | Break-before-make bottom-plate switch, repeated per bit group |
+| preamp | inp inn outp outn ib vdd vss | PMOS-input resistive-load preamplifier, gain about 8 |
+| latch | inp inn clk outp outn vdd vss | StrongARM latch with a NOR set-reset output latch |
+| comparator | inp inn clk outp outn ib vdd vss | preamp and latch (SPICE) |
+| sar_dac | top dac9 ... dac0 vref vdd vss | cdac and 36 dac_driver instances (SPICE) |
+| sylvan_peak | vin vref clk rst_n force code9 ... code0 ready peak busy vdd vss | Whole converter with the logic in d_cosim (SPICE) |
+| sar_logic | clk rst_n trig peak force_start decision latch_clk park track dac[9:0] code[9:0] ready busy | Trigger flop, synchroniser, sequencer and search register (SystemVerilog) |
+
+The logic's input is named `force_start`, because `force` is a Verilog keyword. One clock cycle after the switch opens, the logic switches the b5 group to vss, which lowers the top plate by 25 mV, and it restores the group as the first trial starts. The holder therefore always charges the array from below, for a pulse and for `force` alike, and the logic takes the group's 32 LSB off the code. Estimated wire loads are listed in `spice/wires.spice`.
 
 ## Ports
 
