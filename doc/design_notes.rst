@@ -117,8 +117,8 @@ Ready loop oscillation
 Plain Miller compensation
    Miller compensation alone gave 12 to 25 degrees at 10 uA through the pass
    device. A 100-square res_high_po zero resistor with a 0.8 pF Miller
-   capacitor gives 67 degrees at 10 uA and 50 degrees at 300 uA
-   (``stability``, tt).
+   capacitor gave 67 degrees at 10 uA and 50 degrees at 300 uA in the first
+   cut (``stability``, tt).
 
 First event read low
    The ready loop had not settled after power-up, so the first event read
@@ -184,7 +184,8 @@ Parking pumped hold up
 Slow release from ready
    The resistor level shift held the pass device 0.15 V further from
    conduction than planned. The ready level now comes from a half-width
-   replica of the pass device, which gives about 2 uA at every corner.
+   replica of the pass device, which gave about 2 uA at every corner. That
+   current was lowered later (see the whole-converter notes).
 
 Phase margin at 300 uA
    The margin fell as the pull-up's transconductance rose with current. A
