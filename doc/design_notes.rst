@@ -261,7 +261,9 @@ Ready current lowered, with a cost in code error
    0.5 V event missed its reset by 0.0001 mV at tt, and every event missed
    at ff_hot, because of the 2 uA ready current described above. The
    current source that biases the ready replica (MSH) is now four times
-   longer, so the pass device idles near 0.5 uA. All four events then
+   longer. The top plate's offset from vin on the flat event fell from
+   0.23 mV to 0.08 mV through the switch's 113 Ohm, so the pass device now
+   idles at about 0.7 uA (``convert``, tt). All four events then
    convert at tt and ff_hot, with the top plate at most 0.29 mV from vin at
    t0 + 340 ns. The forced zero now reads lower against the pulses, so the
    code error grows from 4.8 to 6.6 LSB at tt and to 10.4 LSB at ff_hot.

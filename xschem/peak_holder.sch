@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 420 1220 0 0 {name=l175 lab=ready_level}
 C {devices/lab_pin.sym} 380 1250 0 0 {name=l176 lab=nb}
 C {devices/lab_pin.sym} 420 1280 0 0 {name=l177 lab=shift_low}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l178 lab=vss}
-T {long quarter unit, about 0.25 uA, so the pass device idles near 0.5 uA in ready} 380 1295 0 0 0.2 0.2 {}
+T {long quarter unit, so the pass device idles below 1 uA in ready} 380 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MSS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 0 {name=l179 lab=shift_low}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l180 lab=ready}
