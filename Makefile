@@ -34,10 +34,10 @@ power: build/rtl/logic_power.spice
 
 build/rtl/sar_logic_synth.v: rtl/sar_logic.sv scripts/synth_logic.tcl
 	@mkdir -p build/rtl
-	LOGIC_NETLIST=$@ yosys -q -l build/rtl/synth.log -c scripts/synth_logic.tcl
+	LIBERTY=$(LIBERTY) LOGIC_NETLIST=$@ yosys -q -l build/rtl/synth.log -c scripts/synth_logic.tcl
 
 build/rtl/logic_power.spice: build/rtl/sar_logic_synth.v scripts/logic_power.tcl
-	LOGIC_NETLIST=$< LOGIC_POWER=$@ sta -no_init -exit scripts/logic_power.tcl > build/rtl/power.log
+	LIBERTY=$(LIBERTY) LOGIC_NETLIST=$< LOGIC_POWER=$@ sta -no_init -exit scripts/logic_power.tcl > build/rtl/power.log
 	@tail -1 build/rtl/power.log
 
 # convert the four bench events at typical

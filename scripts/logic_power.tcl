@@ -1,5 +1,5 @@
 # Estimate the SAR logic's supply current
-set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set liberty $::env(LIBERTY)
 set netlist $::env(LOGIC_NETLIST)
 set output $::env(LOGIC_POWER)
 set supply 1.8

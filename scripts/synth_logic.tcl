@@ -1,7 +1,7 @@
 # Synthesise the SAR logic
 yosys -import
 
-set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set liberty $::env(LIBERTY)
 set output $::env(LOGIC_NETLIST)
 
 # read and map
