@@ -8,11 +8,11 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; 
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlist rtl power convert test signoff review clean
+.PHONY: all build netlist rtl power layout convert test signoff review clean
 
 all: build convert
 
-build: netlist rtl power
+build: netlist rtl power layout
 
 # netlist every leaf block
 netlist: $(NETLISTS)
@@ -40,13 +40,31 @@ build/rtl/logic_power.spice: build/rtl/sar_logic_synth.v scripts/logic_power.tcl
 	LIBERTY=$(LIBERTY) LOGIC_NETLIST=$< LOGIC_POWER=$@ sta -no_init -exit scripts/logic_power.tcl > build/rtl/power.log
 	@tail -1 build/rtl/power.log
 
+# draw the comparator's leaf blocks
+LAYOUTS := build/layout/preamp.gds build/layout/latch.gds
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1
+	@grep '^$*:' build/layout/$*.log
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
 # convert the four bench events at typical
 convert: build
 	signoff sim $(CONFIG) convert --corner tt --samples 0 | tee build/convert_tt.log
 	@grep '^event' build/signoff/sylvan_peak.sim.convert/spec/convert/tt/run.log
 
+# test the benches' post scripts
+.PHONY: check-post
+check-post:
+	tclsh tests/post/run.tcl
+
 # run what CI runs
-test: build signoff
+test: build check-post signoff
 
 signoff: build
 	signoff run $(CONFIG)
@@ -63,3 +81,11 @@ review: build
 	signoff sim $(REVIEW) over_range --corner tt --samples 0 | tee build/review/over_range.log
 	signoff sim $(REVIEW) convert --corner ss_cold --samples 0 \
 	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase.log
+
+# short block benches at the crossings of process, supply, temperature and
+# passives that the specification allows, outside CI
+.PHONY: crossings
+crossings: netlist
+	@mkdir -p build/review
+	signoff run benches/review/crossings.toml -j 2 --only spec -v \
+	  --out build/review/crossings | tee build/review/crossings.log

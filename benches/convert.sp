@@ -2,26 +2,19 @@
 
 .include spice/sylvan_peak.spice
 
-* supply and reference
-vdd vdd 0 {vdd}
-vrefsource vref_source 0 0.8
-rref vref_source vref 10
+.include benches/stimuli.spice
 
-* 60 MHz clock, reset and force
-.param clock_delay = 5n
-vclock clock_source 0 pulse(0 {vdd} {clock_delay} 0.2n 0.2n 8.133n 16.6667n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd})
-rreset reset_source rst_n 50
-vforce force_source 0 pwl(0 0 1400n 0 1400.2n {vdd} 1425n {vdd} 1425.2n 0)
+* force
+.param force_time = 1400n
+.param force_width = 25n
+vforce force_source 0 pwl(0 0 {force_time} 0 {force_time + edge_time} {vdd}
++ {force_time + force_width} {vdd} {force_time + force_width + edge_time} 0)
 rforce force_source force 50
 
-* shaped pulses, CR-RC with tau = 50 ns on a 0.2 V baseline, behind 300 Ohm
+* shaped pulses behind 300 Ohm
 * The first event waits 350 ns after reset, so the holder's ready loop has
 * settled from the operating point.
-.param tau = 50n
-.func crrc(t0) {max(time - t0, 0) / tau * exp(1 - max(time - t0, 0) / tau)}
-bpulse pulse_source 0 v = 0.2 + 0.3 * crrc(400n) + 0.5 * crrc(900n) + 0.1 * crrc(1900n)
+bpulse pulse_source 0 v = baseline + 0.3 * crrc(400n) + 0.5 * crrc(900n) + 0.1 * crrc(1900n)
 rsource pulse_source vin 300
 
 xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
@@ -45,9 +38,10 @@ cload0 code0 0 5f
 .csparam supply = {vdd}
 .save v(vin) v(ready) v(xdut.track) v(xdut.top) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 0.1n 2300n
+.tran 0.1n 2300n 0 0.5n
 
 .control
+set num_threads=1
 run
 
 * event starts and nominal amplitudes, in bench order 0.3, 0.5, forced zero, 0.1 V

@@ -25,7 +25,11 @@ xpreamp hold vcm preamp_p preamp_n ib_preamp vdd 0 preamp
 cpeak peak 0 5f
 
 * loop break
-lbreak hold fb 1g
+* The loop settles with hold 10 mV below fb, so the holder's crossing detector
+* sees hold below vin and leaves the output stage running. Without the shift
+* the loop has no operating point with the pass device on.
+vshift hold_shift hold dc 10m
+lbreak hold_shift fb 1g
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 iload hold 0 dc 10u

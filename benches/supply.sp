@@ -7,22 +7,13 @@
 * activity, written by make; the routed flow's figure will replace it.
 .include build/rtl/logic_power.spice
 
-* supply and reference
-vdd vdd 0 {vdd}
-vrefsource vref_source 0 0.8
-rref vref_source vref 10
+.include benches/stimuli.spice
 
-* clock, reset, no force
-vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 8.133n 16.6667n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd})
-rreset reset_source rst_n 50
+* force held low
 rforce force 0 50
 
 * one 0.5 V event in a 500 ns period, after the holder has settled
-.param tau = 50n
-.func crrc(t0) {max(time - t0, 0) / tau * exp(1 - max(time - t0, 0) / tau)}
-bpulse pulse_source 0 v = 0.2 + 0.5 * crrc(400n)
+bpulse pulse_source 0 v = baseline + 0.5 * crrc(400n)
 rsource pulse_source vin 300
 
 xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
@@ -30,9 +21,10 @@ xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
 
 .csparam logic_ua = {logic_current_ua}
 .save i(vdd) v(ready)
-.tran 0.1n 900n
+.tran 0.1n 900n 0 0.5n
 
 .control
+set num_threads=1
 run
 
 * average over the event period

@@ -198,18 +198,27 @@ Gate stress in the bootstrap
    the bootstrap capacitor's bottom plate, which limits the stress to about
    vdd + 20 mV.
 
-Spurious current from the p-well diode model
+Numerical current from the p-well diode model
    After the second pass the holder missed peak-hold error by up to 22 mV at
-   the corners (``peak_hold``, ff_hot), which looked like slow anode turn-off.
-   Measuring every branch into hold with 0 V sources showed instead that the
-   kit's pw2dn diode model, which stood for the pass device's p-well to deep
-   n-well junction, injected 1.5 to 2 uA into hold for tens of ns, with a
-   sign that changed from event to event. The same diode with its series
-   resistance set to zero gave the same result as no diode, and splitting it
-   into smaller diodes made it worse. Removing it alone took the ff_hot error
-   to -2.7 to +2.2 mV. The junction (about 20 fF) is now a linear estimate in
-   the wire-load file. An extracted layout will bring the junction back on
-   the kit's model, so the model's behaviour must be checked again then.
+   the corners (``peak_hold``, ff_hot), which looked like slow anode
+   turn-off. Measuring every branch into hold with 0 V sources showed instead
+   that the kit's pw2dn diode model, which stood for the pass device's p-well
+   to deep n-well junction, put 1.5 to 2 uA into hold for tens of ns, with a
+   sign that changed from event to event. Removing it alone took the ff_hot
+   error to -2.7 to +2.2 mV. The current is numerical. The model divides its
+   series resistance (``rs = 900e-12``) by the junction area, which is given
+   in square microns, so the 48 um2 junction has about 2e-11 Ohm in series.
+   The equations at hold then carry terms near 1e10 A, and its current is
+   resolved only to microamperes. The same junction with no series resistance
+   (the kit's ``pw2dn_noresistor`` model) behaves as a plain capacitor of
+   about 20 fF. The junction now stands in the wire-load file as 20 fF from
+   hold to vdd, the deep n-well's supply. The review deck
+   ``benches/review/pwell_diode.sp`` places the kit's diode, the junction
+   without resistance and the capacitor on three floating 8 pF nodes and
+   steps them by 50 mV. The node on the kit's diode drifts by 22.5 mV in
+   290 ns at tt (38 mV at ff_hot), and the other two do not move. An
+   extracted layout will bring the junction back on the kit's model, so it
+   must be replaced there too.
 
 Miller slew at ss_cold
    At ss_cold the 0.5 V pulse read 17 mV low, because the pass current
@@ -269,3 +278,40 @@ Ready current lowered, with a cost in code error
    code error grows from 4.8 to 6.6 LSB at tt and to 10.4 LSB at ff_hot.
    The gap is the holder's overshoot after a pulse's peak, which a flat
    input does not have.
+
+Comparator layout
+-----------------
+
+Figures in this section come from the netlists that Magic extracts from
+``layout/preamp.tcl`` and ``layout/latch.tcl`` (``comparator``, 1 mV overdrive).
+
+Latch offset from clk coupling
+   The first latch layout decided the 1 mV trial with the wrong sign at
+   ss_cold. Shared horizontal tracks put clk next to one side of each pair,
+   and Magic gave clk 1.60 fF to xp against 1.15 fF to xn, and 0.65 fF to fp
+   against 0.30 fF to fn. The latch is now mirrored about its centre, each
+   differential pair of tracks lies between like neighbours, both wires of a
+   pair have equal lengths, and XM0 is drawn as two halves on either side of
+   the input pair. Magic also couples a clk track into inp through a grounded
+   shield, so no clk track runs near inp or inn. The lower shield sits farther
+   from inp, which brought inp and inn to within 0.01 fF of each other to vss
+   in the pair of that cut (now 0.86 and 0.81 fF). xp still carries 0.4 fF
+   more than xn to vss.
+
+Input pair fingers
+   Split into fingers of W 1 (pair and XM0), the schematic alone slows from
+   2.04 to 2.30 ns at ss_cold, because the narrow lvt fingers carry less
+   current for their width. The pair is now drawn A B | B A with fingers of
+   W 2 and a diffusion break between the two B fingers, so that xp and xn
+   each have two unshared drains. On one diffusion (A B B A), xp had both end
+   drains and xn one shared drain, and that alone flipped the decision at tt.
+
+Latch decision over 3 ns at ss_cold
+   The extracted comparator decides in 3.09 and 3.23 ns at ss_cold, and at
+   ff_hot the rising trial repeats the previous decision. Wiring adds about
+   6 fF to each of fn, fp, xp and xn, which roughly doubles their
+   capacitance. With the latch's wiring capacitance removed, the same
+   netlist decides in 2.01 and 2.04 ns at ss_cold. Doubling XM0, the
+   inverters and the NOR latch in the extracted netlist gains about 0.15 ns,
+   so the sizes are unchanged. The row is not met until a denser latch is
+   drawn, with the PMOS row closer to the NMOS row and fewer channel tracks.

@@ -4,7 +4,7 @@
 module sar_logic #(
   parameter int BITS = 10,
   parameter int FLAG_TIMEOUT = 12,
-  parameter int FORCE_DELAY = 3,
+  parameter int FORCE_DELAY = 5,
   parameter int LOWER_BIT = 5
 ) (
   input  logic            clk,
@@ -28,31 +28,61 @@ module sar_logic #(
 
   state_t          state;
   logic            armed;
-  logic            triggered;
+  logic            searching;
+  logic            window;
+  logic            window_clear_n;
+  logic            stop;
+  logic            stop_set;
+  logic            flag_stop;
+  logic            timed_stop;
   logic [1:0]      trig_sync;
-  logic [1:0]      peak_sync;
+  logic [1:0]      stop_sync;
   logic            forced;
   logic [3:0]      wait_count;
   logic [BITS-1:0] trial;
   logic [BITS-1:0] search;
+  logic [BITS-1:0] kept;
   logic            strobe_enable;
   logic            lowered;
 
-  // Take the leading edge of trig while armed. The flop clears as soon as the
-  // sequencer leaves idle, so a level still high at re-arm starts nothing.
-  always_ff @(posedge trig or negedge armed) begin
-    if (!armed) triggered <= 1'b0;
-    else        triggered <= 1'b1;
+  // Open the window on trig's leading edge in idle tracking. It closes as the
+  // search starts, so a level still high at re-arm opens nothing.
+  assign window_clear_n = rst_n && !searching;
+
+  always_ff @(posedge trig or negedge window_clear_n) begin
+    if (!window_clear_n) window <= 1'b0;
+    else if (armed)      window <= 1'b1;
   end
 
-  // Synchronise trigger and flag
+  // Stop the holder once the flag is high inside the window
+  // The set acts on the level of flag and window together, so a flag that is
+  // already high as the window opens still stops the holder.
+  assign stop_set = peak && window;
+
+  always_ff @(posedge stop_set or negedge window_clear_n) begin
+    if (!window_clear_n) flag_stop <= 1'b0;
+    else                 flag_stop <= 1'b1;
+  end
+
+  // Stop a forced event once settled, or a pulse whose flag never comes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)         timed_stop <= 1'b0;
+    else if (searching) timed_stop <= 1'b0;
+    else if (state == HOLD && (forced ? wait_count == FORCE_DELAY - 1
+                                      : wait_count == FLAG_TIMEOUT - 1))
+      timed_stop <= 1'b1;
+  end
+
+  assign stop = flag_stop || timed_stop;
+
+  // Synchronise trigger and stop
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trig_sync <= '0;
-      peak_sync <= '0;
+      stop_sync <= '0;
     end else begin
-      trig_sync <= {trig_sync[0], triggered};
-      peak_sync <= {peak_sync[0], peak};
+      trig_sync <= {trig_sync[0], window};
+      stop_sync <= {stop_sync[0], stop};
     end
   end
 
@@ -61,17 +91,19 @@ module sar_logic #(
     return (result >= (1 << LOWER_BIT)) ? result - (1 << LOWER_BIT) : '0;
   endfunction
 
+  assign kept = decision ? search : search & ~trial;
+
   // Sequencer and search register
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       armed         <= 1'b0;
+      searching     <= 1'b0;
       forced        <= 1'b0;
       wait_count    <= '0;
       trial         <= '0;
       search        <= TRACK_CODE;
       strobe_enable <= 1'b0;
-      lowered       <= 1'b0;
       code          <= '0;
       ready         <= 1'b0;
       busy          <= 1'b0;
@@ -79,7 +111,6 @@ module sar_logic #(
       case (state)
         IDLE: begin
           armed <= 1'b1;
-          if (armed && triggered) lowered <= 1'b1;
           if (armed && (trig_sync[1] || force_start)) begin
             state      <= HOLD;
             armed      <= 1'b0;
@@ -92,23 +123,22 @@ module sar_logic #(
 
         HOLD: begin
           wait_count <= wait_count + 1'b1;
-          lowered    <= 1'b1;
-          if (forced ? (wait_count == FORCE_DELAY - 1)
-                     : (peak_sync[1] || wait_count == FLAG_TIMEOUT - 1)) begin
+          if (stop_sync[1]) begin
             state         <= CONVERT;
+            searching     <= 1'b1;
             trial         <= TRACK_CODE;
             strobe_enable <= 1'b1;
-            lowered       <= 1'b0;
           end
         end
 
         CONVERT: begin
-          search <= (decision ? search : search & ~trial) | (trial >> 1);
+          search <= kept | (trial >> 1);
           trial  <= trial >> 1;
           if (trial[0]) begin
             state         <= IDLE;
+            searching     <= 1'b0;
             strobe_enable <= 1'b0;
-            code          <= offset_removed(decision ? search : search & ~trial);
+            code          <= offset_removed(kept);
             search        <= TRACK_CODE;
             ready         <= 1'b1;
             busy          <= 1'b0;
@@ -121,13 +151,14 @@ module sar_logic #(
   end
 
   // Drive array, holder and latch
-  // While the holder works, one group is switched to vss a cycle after the
-  // switch opens, so the top plate starts well below the input for a pulse
-  // and for a forced event alike. A holder offset of either sign then cancels
-  // in the zero code. The group is restored as trial 1 starts.
+  // One group is switched to vss while the holder works, from the switch
+  // opening to the start of the search, so the top plate starts well below
+  // the input for a pulse and for a forced event alike. A holder offset of
+  // either sign then cancels in the zero code.
+  assign lowered   = (window || state == HOLD) && !searching;
   assign dac       = ~search & ~(BITS'(lowered) << LOWER_BIT);
-  assign track     = (state == IDLE) && !triggered;
-  assign park      = (state == CONVERT);
+  assign track     = (state == IDLE) && !window;
+  assign park      = stop || searching;
   assign latch_clk = strobe_enable && !clk;
 
 endmodule

@@ -25,7 +25,7 @@ xcomparator top vcm latch_clk decision decision_n ib_preamp vdd vss comparator
 
 * wire loads
 xwires top vin vcm vtrig track park latch_clk trig peak decision
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vss wires_top
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vdd vss wires_top
 
 * logic inputs
 abridge_in [clk rst_n trig peak force decision]

@@ -6,16 +6,18 @@
 * These are parasitic estimates, not design capacitors.
 
 .subckt wires_top top vin vcm vtrig track park latch_clk trig peak decision
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vss
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vdd vss
 
 * top-plate strap over each unit's own bottom plate, plus taps to the front end
 ctop top vss 20f
 
-* pass device's p-well to deep n-well junction, about 48 um2 at 1.1 to 1.6 V
-* reverse bias. It stands here as a linear estimate because the kit's pw2dn
-* diode model passes microamperes of spurious current into hold in ngspice
-* transients.
-cpwell top vss 20f
+* pass device's p-well to deep n-well junction, about 48 um2
+* The kit's pw2dn model divides its series resistance by the area in um2, which
+* leaves about 2e-11 Ohm and microamperes of numerical current on hold. The same
+* junction without that resistance is about 20 fF at 1.1 to 1.6 V reverse
+* bias (benches/review/pwell_diode.sp), so it stands here as a capacitor to the
+* deep n-well on vdd.
+cpwell top vdd 20f
 
 * input to switch, holder and both comparators, 200 um
 cvin vin vss 20f

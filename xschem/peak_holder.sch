@@ -149,10 +149,10 @@ C {devices/lab_pin.sym} 1420 470 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l100 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MXP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l101 lab=stage1}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l102 lab=park_b}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l102 lab=stop_b}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l104 lab=vdd}
-T {second stage off while parked} -20 795 0 0 0.2 0.2 {}
+T {second stage off once stopped} -20 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 750 0 0 {name=M6 L=0.75 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l105 lab=anode}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l106 lab=stage1}
@@ -198,13 +198,13 @@ C {devices/lab_pin.sym} 1000 780 0 0 {name=l132 lab=anode}
 T {Miller capacitor, 26 x 26 trades the 0.5 V edge at ss against the overshoot at ff_hot, where a larger overshoot raises the peak flag before the input peak} 980 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 750 0 0 {name=MCS L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 780 0 0 {name=l133 lab=stage1_rz}
-C {devices/lab_pin.sym} 1780 750 0 0 {name=l134 lab=park}
+C {devices/lab_pin.sym} 1780 750 0 0 {name=l134 lab=stop}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=l135 lab=stage1}
 C {devices/lab_pin.sym} 1820 750 0 0 {name=l136 lab=vdd}
-T {with MCSN, opens the Miller branch while parked, so stage1 rising to vdd does not kick the anode up and pump hold} 1780 795 0 0 0.2 0.2 {}
+T {with MCSN, opens the Miller branch once stopped, so stage1 rising to vdd does not kick the anode up and pump hold} 1780 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=MCSN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 720 0 0 {name=l137 lab=stage1}
-C {devices/lab_pin.sym} 1980 750 0 0 {name=l138 lab=park_b}
+C {devices/lab_pin.sym} 1980 750 0 0 {name=l138 lab=stop_b}
 C {devices/lab_pin.sym} 2020 780 0 0 {name=l139 lab=stage1_rz}
 C {devices/lab_pin.sym} 2020 750 0 0 {name=l140 lab=vss}
 T {passes the low stage1 levels of the 300 uA edge} 1980 795 0 0 0.2 0.2 {}
@@ -283,3 +283,116 @@ C {sky130_fd_pr/diode.sym} 1200 1250 0 0 {name=DDN model=model__parasitic__diode
 C {devices/lab_pin.sym} 1200 1280 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1200 1220 0 0 {name=l190 lab=vdd}
 T {deep n-well to substrate, 8 x 9 um} 1180 1295 0 0 0.2 0.2 {}
+T {crossing detector: stops the holder as soon as hold passes vin} -400 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MXT L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l191 lab=cross_top}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l192 lab=ib}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l194 lab=vdd}
+T {tail 8 x 5 uA, drawn only while active} -20 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MXTS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l195 lab=cross_tail}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l196 lab=active_b}
+C {devices/lab_pin.sym} 220 1470 0 0 {name=l197 lab=cross_top}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l198 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MXA L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l199 lab=cross_a}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l200 lab=vin}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l201 lab=cross_tail}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l202 lab=vdd}
+T {wide lvt pair, bodies on vdd for drain headroom at a 0.2 V input} 380 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=MXB L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l203 lab=cross_b}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l204 lab=hold}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l205 lab=cross_tail}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l206 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1500 0 0 {name=MXDA L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l207 lab=cross_a}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l208 lab=cross_a}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l210 lab=vss}
+T {diode loads with cross-coupled 0.85 x, gain about 7 and fast; MXDB 3 % narrower sets the trip 0.2 to 1.1 mV above the crossing} 780 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=MXDB L=0.5 W=7.76 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1470 0 0 {name=l211 lab=cross_b}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l212 lab=cross_b}
+C {devices/lab_pin.sym} 1020 1530 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 1020 1500 0 0 {name=l214 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MXNA L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l215 lab=cross_mirror}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l216 lab=cross_a}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l218 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1500 0 0 {name=MXPM L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1530 0 0 {name=l219 lab=cross_mirror}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l220 lab=cross_mirror}
+C {devices/lab_pin.sym} 1420 1470 0 0 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l222 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MXPO L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1530 0 0 {name=l223 lab=cross}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l224 lab=cross_mirror}
+C {devices/lab_pin.sym} 1620 1470 0 0 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 1620 1500 0 0 {name=l226 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1500 0 0 {name=MXNB L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 0 0 {name=l227 lab=cross}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l228 lab=cross_b}
+C {devices/lab_pin.sym} 1820 1530 0 0 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 1820 1500 0 0 {name=l230 lab=vss}
+T {L = 2, so output conductance shifts the trip by under 1 mV} 1780 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MXR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l231 lab=cross}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l232 lab=active_b}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 2020 1500 0 0 {name=l234 lab=vss}
+T {holds cross low while inactive} 1980 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MPSTOP_B1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l267 lab=stop_mid}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l268 lab=park}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l269 lab=vdd}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l270 lab=vdd}
+T {stop is park or cross} -20 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MPSTOP_B2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2030 0 0 {name=l271 lab=stop_b}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l272 lab=cross}
+C {devices/lab_pin.sym} 220 1970 0 0 {name=l273 lab=stop_mid}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l274 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=MNSTOP_B1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l275 lab=stop_b}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l276 lab=park}
+C {devices/lab_pin.sym} 420 2030 0 0 {name=l277 lab=vss}
+C {devices/lab_pin.sym} 420 2000 0 0 {name=l278 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MNSTOP_B2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1970 0 0 {name=l279 lab=stop_b}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l280 lab=cross}
+C {devices/lab_pin.sym} 620 2030 0 0 {name=l281 lab=vss}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=l282 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MSTP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l283 lab=stop}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l284 lab=stop_b}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l285 lab=vdd}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l286 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=MSTN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1970 0 0 {name=l287 lab=stop}
+C {devices/lab_pin.sym} 980 2000 0 0 {name=l288 lab=stop_b}
+C {devices/lab_pin.sym} 1020 2030 0 0 {name=l289 lab=vss}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l290 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1500 0 0 {name=MXCA L=0.5 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1470 0 0 {name=l291 lab=cross_a}
+C {devices/lab_pin.sym} 2180 1500 0 0 {name=l292 lab=cross_b}
+C {devices/lab_pin.sym} 2220 1530 0 0 {name=l293 lab=vss}
+C {devices/lab_pin.sym} 2220 1500 0 0 {name=l294 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1500 0 0 {name=MXCB L=0.5 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1470 0 0 {name=l295 lab=cross_b}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l296 lab=cross_a}
+C {devices/lab_pin.sym} 2420 1530 0 0 {name=l297 lab=vss}
+C {devices/lab_pin.sym} 2420 1500 0 0 {name=l298 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MXH L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1720 0 0 {name=l299 lab=cross_b}
+C {devices/lab_pin.sym} -20 1750 0 0 {name=l300 lab=stop}
+C {devices/lab_pin.sym} 20 1780 0 0 {name=l301 lab=hysteresis_low}
+C {devices/lab_pin.sym} 20 1750 0 0 {name=l302 lab=vss}
+T {hysteresis: 5 uA off cross_b once stopped, about 10 mV, holds the stop through the turn-off step} -20 1795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1750 0 0 {name=MXHS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1720 0 0 {name=l303 lab=hysteresis_low}
+C {devices/lab_pin.sym} 180 1750 0 0 {name=l304 lab=nb}
+C {devices/lab_pin.sym} 220 1780 0 0 {name=l305 lab=vss}
+C {devices/lab_pin.sym} 220 1750 0 0 {name=l306 lab=vss}

@@ -2,22 +2,13 @@
 
 .include spice/sylvan_peak.spice
 
-* supply and reference
-vdd vdd 0 {vdd}
-vrefsource vref_source 0 0.8
-rref vref_source vref 10
+.include benches/stimuli.spice
 
-* clock and reset, no force
-vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 8.133n 16.6667n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd})
-rreset reset_source rst_n 50
+* force held low
 rforce force 0 50
 
 * 0.3 V pulse, a 0.2 V pulse during its conversion, then a 0.1 V pulse
-.param tau = 50n
-.func crrc(t0) {max(time - t0, 0) / tau * exp(1 - max(time - t0, 0) / tau)}
-bpulse pulse_source 0 v = 0.2 + 0.3 * crrc(100n) + 0.2 * crrc(250n) + 0.1 * crrc(700n)
+bpulse pulse_source 0 v = baseline + 0.3 * crrc(100n) + 0.2 * crrc(250n) + 0.1 * crrc(700n)
 rsource pulse_source vin 300
 
 xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
@@ -26,9 +17,10 @@ xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
 .csparam supply = {vdd}
 .save v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0)
-.tran 0.1n 1100n
+.tran 0.1n 1100n 0 0.5n
 
 .control
+set num_threads=1
 run
 let half = supply / 2
 let code = (v(code9) * 512 + v(code8) * 256 + v(code7) * 128 + v(code6) * 64 + v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / supply

@@ -1,0 +1,66 @@
+* Holder static offset
+
+vsup vdd 0 {vdd}
+xbias vdd 0 ib ib_peak ib_trig ib_preamp bias
+vref_source vref_ideal 0 0.8
+rref vref_ideal vref 10
+vcm_source vcm_ideal 0 0.4
+rvcm vcm_ideal vcm 5k
+
+* DC input behind 300 Ohm
+vsource source 0 0.45
+rsource source vin 300
+
+* controls low: OTA active, switch open
+rpark park 0 100
+rready ready 0 100
+rtrack track 0 100
+
+* holder with its loop closed, array at the track code, comparator loads
+xhold vin hold hold park ready ib vdd 0 peak_holder
+xswitch vin hold track vdd 0 track_switch
+xdac hold 0 vref vref vref vref vref vref vref vref vref 0 cdac
+xpeak vin hold track ib_peak peak vdd 0 peak_comparator
+xpreamp hold vcm preamp_p preamp_n ib_preamp vdd 0 preamp
+cpeak peak 0 5f
+
+* pass device current
+iload hold 0 dc 1u
+
+* Hold the crossing latch cleared with a bench-only source. The detector
+* trips once hold is about 0.7 mV above vin, below the nominal offset, and a
+* set latch parks the output stage and leaves an operating point with no loop.
+vclear xhold.crossed 0 0
+
+.control
+set num_threads=1
+let failed = 0
+foreach level 0.2 0.45 0.7
+  alter vsource dc = $level
+  foreach current 0.3u 1u 10u
+    alter iload dc = $current
+
+    * solve and read hold minus vin
+    echo "vin $level V, $current drawn from hold"
+    op
+    let offset_mv = (v(hold) - v(vin)) * 1e3
+    let stop_level = v(xhold.stop)
+    let detector = v(xhold.cross)
+    let pass_bias = v(xhold.anode) - v(hold)
+    echo "offset_mv = $&offset_mv"
+    echo "detector output $&detector V, stop $&stop_level V, pass device $&pass_bias V"
+
+    * a stopped output stage voids the point
+    if stop_level gt 0.9
+      let failed = failed + 1
+    end
+    destroy all
+  end
+end
+if failed gt 0
+  echo "holder_offset: $&failed operating points with the output stage stopped"
+  quit 1
+end
+.endc
+
+.end

@@ -1,0 +1,196 @@
+# Preamp layout
+
+units internal
+snap internal
+cellname create preamp
+load preamp
+
+# Drawing helpers, all in um
+proc grid {um} { return [expr {round($um * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc kit_cell {model args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model scratch guard 0 {*}$args
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $cell
+}
+
+# Place a kit cell with the centre of one of its layers at x, y
+proc place {cell name x y layer} {
+    pushstack $cell
+    box values -100000 -100000 100000 100000
+    select clear
+    select area $layer
+    set centre [select bbox]
+    select clear
+    popstack
+    set ox [expr {[grid $x] - ([lindex $centre 0] + [lindex $centre 2]) / 2}]
+    set oy [expr {[grid $y] - ([lindex $centre 1] + [lindex $centre 3]) / 2}]
+    getcell $cell child 0 0 parent $ox $oy
+    identify $name
+}
+
+# Via1 with metal drawn out vertically, so that columns 0.44 um apart can take one each
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# Drop from a metal1 terminal at y1 to a metal3 track at y2
+proc drop {x y1 y2} {
+    via1 $x $y1
+    rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+    via2 $x $y2
+}
+
+proc track {y x1 x2} {
+    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# N-well tap, a vertical strip with metal1 over its contacts
+proc ntap {x y1 y2} {
+    rect nsd [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
+    rect nsc [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.2}] [expr {$x + 0.085}] [expr {$y2 - 0.2}]
+    rect m1 [expr {$x - 0.115}] [expr {$y1 + 0.14}] [expr {$x + 0.115}] [expr {$y2 - 0.14}]
+}
+
+puts "preamp: drawing devices"
+
+set pair_top [kit_cell sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1 topc 1 botc 0]
+set pair_bottom [kit_cell sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1 topc 0 botc 1]
+set mirror_top [kit_cell sky130_fd_pr__pfet_01v8 w 2 l 1 nf 1 topc 1 botc 0]
+set mirror_bottom [kit_cell sky130_fd_pr__pfet_01v8 w 2 l 1 nf 1 topc 0 botc 1]
+set loads [kit_cell sky130_fd_pr__res_high_po_0p35 w 0.35 l 62 nx 2 guard 1 viagb 100]
+
+# Input pair, dummy A A B B B B A A dummy on one diffusion
+# A is XM1 (inp, drain outn), B is XM2 (inn, drain outp), the sources and dummies are tail
+set pitch 0.49
+set c0 5.0
+for {set j 0} {$j <= 10} {incr j} { set col($j) [expr {$c0 + $j * $pitch}] }
+for {set k 0} {$k < 10} {incr k} { set gate($k) [expr {$c0 + ($k + 0.5) * $pitch}] }
+foreach k {0 1 2 3 4 5 6 7 8 9} role {dummy A A B B B B A A dummy} {
+    set cell [expr {$role eq "A" ? $pair_top : $pair_bottom}]
+    place $cell pair_${role}_$k $gate($k) 0 pmos
+}
+
+# join neighbouring gate contacts of one input
+foreach {first last y} [list 1 2 1.32 7 8 1.32 3 6 -1.32] {
+    rect poly $gate($first) [expr {$y - 0.165}] $gate($last) [expr {$y + 0.165}]
+    rect li $gate($first) [expr {$y - 0.085}] $gate($last) [expr {$y + 0.085}]
+}
+rect m1 [expr {$gate(1) - 0.145}] 1.16 [expr {$gate(8) + 0.145}] 1.48
+rect m1 [expr {$gate(3) - 0.145}] -1.48 [expr {$gate(6) + 0.145}] -1.16
+
+# dummy gates to the outer source columns
+rect m1 [expr {$col(0) - 0.115}] -1.435 [expr {$col(1) + 0.115}] -0.9
+rect m1 [expr {$col(9) - 0.115}] -1.435 [expr {$col(10) + 0.115}] -0.9
+
+# pair well, tied to tail at both ends
+foreach {x end} [list [expr {$col(0) - 0.65}] $col(0) [expr {$col(10) + 0.65}] $col(10)] {
+    ntap $x -1.0 1.0
+    rect m1 [expr {min($x, $end)}] -0.3 [expr {max($x, $end)}] 0.3
+}
+rect nwell [expr {$col(0) - 1.035}] -1.72 [expr {$col(10) + 1.035}] 1.72
+
+# Tail mirror, dummy T T T T T T MB dummy on one diffusion
+# XMT[5:0] and XMB share the gate ib. The left dummy is held off at vdd and the right one at ib.
+set mpitch 1.29
+set m0 3.5
+set my 5.0
+for {set j 0} {$j <= 9} {incr j} { set mcol($j) [expr {$m0 + $j * $mpitch}] }
+for {set k 0} {$k < 9} {incr k} { set mgate($k) [expr {$m0 + ($k + 0.5) * $mpitch}] }
+place $mirror_bottom mirror_dummy_0 $mgate(0) $my pmos
+foreach k {1 2 3 4 5 6} unit {5 4 3 2 1 0} {
+    place $mirror_top mirror_tail_$unit $mgate($k) $my pmos
+}
+place $mirror_top mirror_bias $mgate(7) $my pmos
+place $mirror_top mirror_dummy_8 $mgate(8) $my pmos
+
+# gate strap on ib, with the bias drain and the right dummy joined to it
+rect m1 [expr {$mgate(1) - 0.48}] [expr {$my + 1.16}] [expr {$mcol(9) + 0.115}] [expr {$my + 1.48}]
+foreach j {8 9} {
+    rect m1 [expr {$mcol($j) - 0.115}] [expr {$my + 0.9}] [expr {$mcol($j) + 0.115}] [expr {$my + 1.2}]
+}
+
+# vdd bar under the mirror, joining the source columns and the left dummy
+rect m1 [expr {$mcol(0) - 0.115}] [expr {$my - 1.9}] [expr {$mcol(7) + 0.115}] [expr {$my - 1.5}]
+rect m1 [expr {$mcol(0) - 0.115}] [expr {$my - 1.9}] [expr {$mcol(1) + 0.115}] [expr {$my - 0.9}]
+foreach j {3 5 7} {
+    rect m1 [expr {$mcol($j) - 0.115}] [expr {$my - 1.9}] [expr {$mcol($j) + 0.115}] [expr {$my - 0.9}]
+}
+
+# mirror well, tied to vdd on the left
+set x [expr {$mcol(0) - 0.65}]
+ntap $x [expr {$my - 1.0}] [expr {$my + 1.0}]
+rect m1 $x [expr {$my - 0.3}] $mcol(0) [expr {$my + 0.3}]
+rect nwell [expr {$x - 0.385}] [expr {$my - 1.72}] [expr {$mcol(9) + 0.325}] [expr {$my + 1.72}]
+
+puts "preamp: drawing loads"
+
+# Loads, XR1 on the left and XR2 on the right, inside one substrate guard ring (vss)
+set ry -34.445
+place $loads loads 0 $ry ppolyres
+foreach x {-0.54 0.29} {
+    rect m1 $x [expr {$ry - 33.6}] [expr {$x + 0.25}] [expr {$ry - 33.0}]
+}
+
+puts "preamp: routing"
+
+# Channel between the rows: inp and tail
+track 2.1 $col(0) $col(10)
+rect m3 $col(1) 2.7 [expr {max($col(9), $mcol(6)) + 0.3}] 3.9
+drop $col(6) 1.32 2.1
+foreach j {1 3 5 7 9} { drop $col($j) 0.84 2.9 }
+foreach j {2 4 6} { drop $mcol($j) [expr {$my - 0.84}] 3.7 }
+
+# Channel under the pair: outn, outp and inn
+track -2.1 -0.615 [expr {$col(8) + 0.2}]
+track -2.9 0.215 [expr {$col(6) + 0.2}]
+track -3.7 $col(0) $col(10)
+foreach j {2 8} { drop $col($j) -0.84 -2.1 }
+foreach j {4 6} { drop $col($j) -0.84 -2.9 }
+drop $col(5) -1.32 -3.7
+drop -0.415 -2.1 -2.1
+drop 0.415 -2.9 -2.9
+
+puts "preamp: labelling ports"
+
+proc port {name layer x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+port inp m3 $col(0) 2.1
+port inn m3 $col(0) -3.7
+port outp m3 $col(5) -2.9
+port outn m3 $col(5) -2.1
+port ib m1 $mgate(7) [expr {$my + 1.32}]
+port vdd m1 $mgate(4) [expr {$my - 1.7}]
+port vss m1 -0.415 [expr {$ry - 33.3}]
+
+select top cell
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] { incr errors [llength $boxes] }
+puts "preamp: $errors Magic DRC errors in the top cell"
+
+file mkdir build/layout
+gds write build/layout/preamp.gds
+puts "preamp: wrote build/layout/preamp.gds"
+quit -noprompt

@@ -1,0 +1,135 @@
+# Waveform measurement tests
+
+# triangle from 0 V at 0 s up to 1.8 V at 10 ns and back to 0 V at 30 ns
+set triangle_times {0 10e-9 30e-9}
+set triangle_values {0 1.8 0}
+
+test "crossings: rising and falling edges at vdd/2" {
+    near_list [waveform::crossings $triangle_times $triangle_values 0.9 rise] {5e-9} 1e-15
+    near_list [waveform::crossings $triangle_times $triangle_values 0.9 fall] {20e-9} 1e-15
+}
+
+test "crossings: window and first crossing" {
+    set times {0 1 2 3 4 5 6}
+    set values {0 1 0 1 0 1 0}
+    near_list [waveform::crossings $times $values 0.5 rise] {0.5 2.5 4.5}
+    near_list [waveform::crossings $times $values 0.5 rise 0.5 4] {2.5}
+    near [waveform::first_crossing $times $values 0.5 fall 2] 3.5
+    if {[waveform::first_crossing $times $values 0.5 rise 5] ne ""} {
+        error "found a rising edge after the last one"
+    }
+}
+
+test "crossings: unknown direction fails" {
+    fails {waveform::crossings {0 1} {0 1} 0.5 up} "*rise or fall*"
+}
+
+test "value_at: interpolates between samples" {
+    near [waveform::value_at $triangle_times $triangle_values 2.5e-9] 0.45
+    near [waveform::value_at $triangle_times $triangle_values 25e-9] 0.45
+    near [waveform::value_at $triangle_times $triangle_values 30e-9] 0
+}
+
+test "value_at: a time outside the data fails" {
+    fails {waveform::value_at $triangle_times $triangle_values 31e-9} "*outside the data*"
+    fails {waveform::value_at $triangle_times $triangle_values -1e-9} "*outside the data*"
+}
+
+test "maximum: value and time, rising and falling windows" {
+    near_list [waveform::maximum $triangle_times $triangle_values 0 30e-9] {1.8 10e-9} 1e-15
+    near_list [waveform::maximum $triangle_times $triangle_values 0 5e-9] {0.9 5e-9} 1e-15
+    near_list [waveform::maximum $triangle_times $triangle_values 15e-9 30e-9] {1.35 15e-9} 1e-15
+}
+
+test "largest, smallest and spread in both orders" {
+    near [waveform::largest {1 -4 3}] 3
+    near [waveform::largest {3 -4 1}] 3
+    near [waveform::smallest {1 -4 3}] -4
+    near [waveform::smallest {3 1 -4}] -4
+    near [waveform::spread {0.2 1.5 -0.3}] 1.8
+    near [waveform::spread {-0.3 1.5 0.2}] 1.8
+    near [waveform::spread {1.5 -0.3}] 1.8
+}
+
+test "picks and mean of nothing fail" {
+    fails {waveform::largest {}} "*no values*"
+    fails {waveform::spread {}} "*no values*"
+    fails {waveform::mean {}} "*no values*"
+}
+
+test "mean" {
+    near [waveform::mean {1 2 6}] 3
+}
+
+test "read_data: reads the columns of a case" {
+    set data [waveform::read_data [file join $cases holder holder_waveforms.txt] $waveform::columns]
+    set times [dict get $data time]
+    near [lindex $times 0] 0
+    near [lindex $times end] 1.2e-6 1e-18
+    if {[llength [dict get $data v(xdut.top)]] != [llength $times]} {
+        error "columns of unequal length"
+    }
+}
+
+test "read_data: broken files fail" {
+    set path [file join $cases missing_column holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*no column v(xdut.dac5)*"
+    set path [file join $cases garbled_field holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*line 23*not a number*"
+    set path [file join $cases short_row holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*line 23: 6 fields*"
+    set path [file join $cases nan_value holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*'nan' is not a number*"
+    set path [file join $cases time_back holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*time goes back*"
+    fails {waveform::read_data [file join $cases absent holder_waveforms.txt] $waveform::columns} "no data file*"
+}
+
+test "options: every option given and a number" {
+    set options [waveform::options {-pulses 5 -forced 1} {pulses forced}]
+    near [dict get $options pulses] 5
+    fails {waveform::options {-pulses 5} {pulses forced}} "*-forced is missing*"
+    fails {waveform::options {-pulses five -forced 1} {pulses forced}} "*takes a number*"
+    fails {waveform::options {-pulse 5 -forced 1} {pulses forced}} "*unknown option*"
+    fails {waveform::options {-pulses} {pulses forced}} "*pairs*"
+}
+
+test "events: edges of the holder case" {
+    set data [waveform::read_data [file join $cases holder holder_waveforms.txt] $waveform::columns]
+    set events [waveform::events $data 1.8]
+    if {[llength $events] != 3} {
+        error "found [llength $events] events"
+    }
+    set expected {
+        {open 100 end 300 lower 120 stop 160 restore 180 flag 155}
+        {open 600 end 800 lower 600 stop 665 restore 690 flag 652.5}
+        {open 1000 end 1200 lower 1000 stop 1100 restore 1140 flag 1080}
+    }
+    foreach event $events wanted $expected {
+        dict for {key value} $wanted {
+            near [expr {[dict get $event $key] * 1e9}] $value 1e-6
+        }
+    }
+}
+
+test "input_peak: ends before the park edge's kick" {
+    set data [waveform::read_data [file join $cases holder holder_waveforms.txt] $waveform::columns]
+    set event [lindex [waveform::events $data 1.8] 0]
+    lassign [waveform::input_peak $data $event] value time rising
+    near $value 0.5
+    near [expr {$time * 1e9}] 150 1e-6
+    if {$rising} {
+        error "a falling input read as rising at the stop"
+    }
+}
+
+test "input_peak: an input still rising at the stop" {
+    set data [dict create time {0 10e-9 20e-9} v(vin) {0.2 0.3 0.4}]
+    set event [dict create open 1e-9 stop 12e-9]
+    lassign [waveform::input_peak $data $event] value time rising
+    near [expr {$time * 1e9}] 11.5 1e-6
+    near $value 0.315
+    if {!$rising} {
+        error "a rising input not marked"
+    }
+}
