@@ -72,15 +72,25 @@ signoff: build
 clean:
 	rm -rf netlist build
 
-# design-review runs outside CI: a pulse during a conversion and an
-# over-range pulse at tt, and the clock phase stepped over one period at ss_cold
+# design-review runs outside CI: a pulse during a conversion, an over-range
+# pulse, a flag still high at re-arm, a clock edge just before the 0.5 V
+# trigger, the clock phase over one period at ss_cold and ff_hot, the p-well
+# junction models and the holder offset cases
 REVIEW := benches/review/review.toml
 review: build
 	@mkdir -p build/review
 	signoff sim $(REVIEW) late_pulse --corner tt --samples 0 | tee build/review/late_pulse.log
 	signoff sim $(REVIEW) over_range --corner tt --samples 0 | tee build/review/over_range.log
+	signoff sim $(REVIEW) rearm --corner tt --samples 0 | tee build/review/rearm.log
+	signoff sim $(REVIEW) convert --corner tt --samples 0 \
+	  --at clock_delay=6.6n | tee build/review/edge_before_trigger.log
 	signoff sim $(REVIEW) convert --corner ss_cold --samples 0 \
-	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase.log
+	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase_ss_cold.log
+	signoff sim $(REVIEW) convert --corner ff_hot --samples 0 \
+	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase_ff_hot.log
+	signoff sim $(REVIEW) pwell_diode --corner tt --samples 0 | tee build/review/pwell_diode.log
+	signoff sim $(REVIEW) holder_offset --corner tt --samples 10 | tee build/review/holder_offset.log
+	signoff sim $(REVIEW) holder_offset_case --corner tt --samples 0 | tee build/review/holder_offset_case.log
 
 # short block benches at the crossings of process, supply, temperature and
 # passives that the specification allows, outside CI
