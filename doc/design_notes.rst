@@ -315,3 +315,77 @@ Latch decision over 3 ns at ss_cold
    inverters and the NOR latch in the extracted netlist gains about 0.15 ns,
    so the sizes are unchanged. The row is not met until a denser latch is
    drawn, with the PMOS row closer to the NMOS row and fewer channel tracks.
+
+Dense latch
+   The latch is now drawn from its own diffusion strips rather than kit
+   cells, in 207 um2 against about 370 um2 before. XM3 shares its gate poly
+   with XM5, and XM4 with XM6, so that each cross-coupled inverter is one
+   column through both rows. The PMOS row sits 1.45 um above the NMOS row.
+   Each drain node (fn, fp) runs on metal1 from its NMOS to its PMOS drain
+   and on li across the centre to the far gate, fn on the lower track and
+   fp on the upper, and the gate polys join the inverters in the gap. xp and
+   xn rise straight from the pair to XM3, XM4 and the reset devices. The
+   input pair is a cross-quad (A over B on the left, B over A on the right)
+   with a dummy at each end of both rows, and xp and xn cross once between
+   the rows, xn on a metal1 bridge. clk runs on li over the PMOS row and on
+   metal2 down both outer sides to XM0, away from the inputs. Magic now
+   gives fn and fp about 2.2 fF of wiring each and xp and xn about 1.5 fF,
+   and the extracted comparator decides in 2.44 and 2.47 ns at ss_cold.
+
+Falling trial repeated at ss_hot and ff_hot
+   With the dense latch, the 1 mV falling trial repeats the previous
+   decision at ss_hot and ff_hot, while the rising trial decides in 0.74 and
+   0.39 ns. At ff_hot the preamp output differs by only 0.5 to 0.6 mV before
+   each 1 mV trial, so a small offset decides the sign. The offset comes
+   from the extracted preamp: Magic gives inp 1.84 fF to tail against 0.60 fF
+   for inn, and inn 1.05 fF to outp against 0.35 fF from inp to outn. With
+   the schematic preamp and the extracted latch, ff_hot decides in 0.47 and
+   0.52 ns, and with only the preamp's input coupling capacitors removed it
+   decides in 0.50 and 0.44 ns. The schematic latch with the extracted
+   preamp fails the same trial. The ss_hot case has not been isolated. The
+   preamp's inp track, which runs beside the tail plate, and its inn track,
+   which runs beside outp, must be redrawn so that both inputs see the same
+   neighbours.
+
+Preamp inputs drawn as images
+   The preamp's inp strap now lies above the pair and the inn strap below
+   it, both across gates 1 to 8, and neither leaves the strap on a track.
+   tail runs on metal2 through the middle of the pair and up the right side,
+   so it crosses neither strap, and the outputs leave each side through one
+   outn and one outp column, placed point-symmetric about the pair's centre.
+   Magic gives inp and inn 0.75 and 0.72 fF to tail, and 0.25 and 0.30 fF
+   to vss. Each input still couples about 0.17 fF more to its own drain
+   than to the other output (inp 0.33 fF to outn and 0.16 fF to outp, inn
+   0.34 fF to outp and 0.16 fF to outn), because every gate contact sits
+   beside its own drain column. ss_hot and ff_hot still repeated the
+   previous decision in the falling trial. The cause was the output load:
+   the outp loop ran outside the outn loop, and outp carried 0.39 fF more
+   than outn to ground and the quiet nodes. The old ss_hot failure had the
+   same cause. With only the old 1.05 fF from inn to outp set to the
+   0.13 fF from inn to outn, the old extraction decides in 0.92 and 0.77 ns
+   at ss_hot. The outputs now take the upper and lower tracks in opposite
+   order on the two sides, so both joins left of the pair are 6.6 um long.
+
+Balanced preamp outputs at ff_hot
+   With outp and outn within 0.03 fF of each other, ss_hot decides in 0.76
+   and 0.81 ns, but ff_hot still repeats the falling decision. At ff_hot the
+   preamp's tail sits at 1.25 V and its outputs at 1.17 V, so the pair is
+   in triode and the preamp gain is about 0.6. The latch sees only 0.55 to
+   0.61 mV before each 1 mV trial, and a capacitor added from outn to vss
+   in the extracted netlist passes both trials only between 0.17 and
+   0.37 fF. At ss_hot the same capacitor may lie between -0.6 and 0.5 fF.
+   The upper outn track therefore runs 2.5 um past the other tracks, which
+   puts 0.25 fF more on outn than on outp. This trim holds only as long as
+   the latch's kickback is unchanged, and the margin at ff_hot stays about
+   0.1 fF on either side until the preamp keeps its pair in saturation at
+   ff_hot.
+
+   ========  ==============  ===============
+   Corner    Rising (ns)     Falling (ns)
+   ========  ==============  ===============
+   tt        0.83            0.85
+   ss_hot    0.78            0.77
+   ss_cold   2.46            2.45
+   ff_hot    0.44            0.45
+   ff_cold   0.90            0.91
+   ========  ==============  ===============

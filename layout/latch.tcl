@@ -335,7 +335,6 @@ set errors 0
 foreach {why boxes} [drc listall why] {
     incr errors [llength $boxes]
     puts "latch: [llength $boxes] x $why"
-    foreach b [lrange $boxes 0 5] { puts "   [lmap v $b {expr {$v / 200.0}}]" }
 }
 puts "latch: $errors Magic DRC errors in the top cell"
 

@@ -94,12 +94,21 @@ foreach {first last y} [list 1 2 1.32 7 8 1.32 3 6 -1.32] {
     rect poly $gate($first) [expr {$y - 0.165}] $gate($last) [expr {$y + 0.165}]
     rect li $gate($first) [expr {$y - 0.085}] $gate($last) [expr {$y + 0.085}]
 }
-rect m1 [expr {$gate(1) - 0.145}] 1.16 [expr {$gate(8) + 0.145}] 1.48
-rect m1 [expr {$gate(3) - 0.145}] -1.48 [expr {$gate(6) + 0.145}] -1.16
 
-# dummy gates to the outer source columns
-rect m1 [expr {$col(0) - 0.115}] -1.435 [expr {$col(1) + 0.115}] -0.9
-rect m1 [expr {$col(9) - 0.115}] -1.435 [expr {$col(10) + 0.115}] -0.9
+# Input straps, inp above the pair and inn below it. Both span gates 1 to 8, so that each
+# is the other's image and passes the same column ends and dummy pads.
+foreach y {1.32 -1.32} {
+    rect m1 [expr {$gate(1) - 0.145}] [expr {$y - 0.16}] [expr {$gate(8) + 0.145}] [expr {$y + 0.16}]
+}
+
+# dummy gates to the outer columns, with a bare copy of each tie above the pair
+foreach {j k} {0 0 10 9} {
+    foreach sign {-1 1} {
+        rect m1 [expr {$col($j) - 0.115}] [expr {$sign * 1.0}] [expr {$col($j) + 0.115}] [expr {$sign * 1.435}]
+        rect m1 [expr {min($col($j), $gate($k)) - 0.145}] [expr {$sign * 1.205}] \
+            [expr {max($col($j), $gate($k)) + 0.145}] [expr {$sign * 1.435}]
+    }
+}
 
 # pair well, tied to tail at both ends
 foreach {x end} [list [expr {$col(0) - 0.65}] $col(0) [expr {$col(10) + 0.65}] $col(10)] {
@@ -112,7 +121,7 @@ rect nwell [expr {$col(0) - 1.035}] -1.72 [expr {$col(10) + 1.035}] 1.72
 # XMT[5:0] and XMB share the gate ib. The left dummy is held off at vdd and the right one at ib.
 set mpitch 1.29
 set m0 3.5
-set my 5.0
+set my 7.5
 for {set j 0} {$j <= 9} {incr j} { set mcol($j) [expr {$m0 + $j * $mpitch}] }
 for {set k 0} {$k < 9} {incr k} { set mgate($k) [expr {$m0 + ($k + 0.5) * $mpitch}] }
 place $mirror_bottom mirror_dummy_0 $mgate(0) $my pmos
@@ -144,7 +153,7 @@ rect nwell [expr {$x - 0.385}] [expr {$my - 1.72}] [expr {$mcol(9) + 0.325}] [ex
 puts "preamp: drawing loads"
 
 # Loads, XR1 on the left and XR2 on the right, inside one substrate guard ring (vss)
-set ry -34.445
+set ry -35.245
 place $loads loads 0 $ry ppolyres
 foreach x {-0.54 0.29} {
     rect m1 $x [expr {$ry - 33.6}] [expr {$x + 0.25}] [expr {$ry - 33.0}]
@@ -152,22 +161,42 @@ foreach x {-0.54 0.29} {
 
 puts "preamp: routing"
 
-# Channel between the rows: inp and tail
-track 2.1 $col(0) $col(10)
-rect m3 $col(1) 2.7 [expr {max($col(9), $mcol(6)) + 0.3}] 3.9
-drop $col(6) 1.32 2.1
-foreach j {1 3 5 7 9} { drop $col($j) 0.84 2.9 }
-foreach j {2 4 6} { drop $mcol($j) [expr {$my - 0.84}] 3.7 }
+# tail on metal2, through the middle of the pair and up the right side to the mirror
+set tail_x 12.6
+set tail_y [expr {$my - 2.4}]
+foreach j {0 1 3 5 7 9 10} { via1 $col($j) 0 }
+rect m2 [expr {$col(0) - 0.13}] -0.15 [expr {$tail_x + 0.14}] 0.15
+rect m2 [expr {$tail_x - 0.14}] -0.15 [expr {$tail_x + 0.14}] [expr {$tail_y + 0.14}]
+rect m2 [expr {$mcol(2) - 0.14}] [expr {$tail_y - 0.14}] [expr {$tail_x + 0.14}] [expr {$tail_y + 0.14}]
+foreach j {2 4 6} {
+    via1 $mcol($j) [expr {$my - 0.84}]
+    rect m2 [expr {$mcol($j) - 0.14}] $tail_y [expr {$mcol($j) + 0.14}] [expr {$my - 0.84}]
+}
 
-# Channel under the pair: outn, outp and inn
-track -2.1 -0.615 [expr {$col(8) + 0.2}]
-track -2.9 0.215 [expr {$col(6) + 0.2}]
-track -3.7 $col(0) $col(10)
-foreach j {2 8} { drop $col($j) -0.84 -2.1 }
-foreach j {4 6} { drop $col($j) -0.84 -2.9 }
-drop $col(5) -1.32 -3.7
-drop -0.415 -2.1 -2.1
-drop 0.415 -2.9 -2.9
+# Outputs leave each side through one outn and one outp column, point-symmetric about the
+# pair's centre, so that each input strap crosses one drop of either output. The tracks
+# keep 1.4 um from the straps.
+foreach {sign outn_col outp_col outn_y outp_y} {1 2 6 3.7 2.9 -1 8 4 -2.9 -3.7} {
+    drop $col($outn_col) [expr {$sign * 0.84}] $outn_y
+    drop $col($outp_col) [expr {$sign * 0.84}] $outp_y
+}
+set track_end [expr {$col(8) + 0.2}]
+track 2.9 2.2 $track_end
+track -2.9 -0.615 $track_end
+track -3.7 0.215 $track_end
+
+# The upper outn track runs 2.5 um past the others on purpose. Its 0.25 fF centres the
+# 1 mV decision against the latch's kickback at ff_hot, where the window is about 0.2 fF wide.
+track 3.7 3.0 [expr {$track_end + 2.5}]
+
+# join both sides left of the pair over equal heights, then land on the loads
+foreach {x top bottom} {3.0 3.7 -2.9 2.2 2.9 -3.7} {
+    via2 $x $top
+    via2 $x $bottom
+    rect m2 [expr {$x - 0.14}] $bottom [expr {$x + 0.14}] $top
+}
+drop -0.415 -2.9 -2.9
+drop 0.415 -3.7 -3.7
 
 puts "preamp: labelling ports"
 
@@ -175,10 +204,10 @@ proc port {name layer x y} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
 }
-port inp m3 $col(0) 2.1
-port inn m3 $col(0) -3.7
-port outp m3 $col(5) -2.9
-port outn m3 $col(5) -2.1
+port inp m1 $col(5) 1.32
+port inn m1 $col(5) -1.32
+port outp m3 $col(5) -3.7
+port outn m3 $col(5) -2.9
 port ib m1 $mgate(7) [expr {$my + 1.32}]
 port vdd m1 $mgate(4) [expr {$my - 1.7}]
 port vss m1 -0.415 [expr {$ry - 33.3}]

@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l58 lab=casc}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l60 lab=vss}
 T {cascode gate, folds sit near 0.25 V} 780 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l61 lab=tail_top}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l64 lab=vdd}
-T {tail, 10 x 5 uA, above the fold sinks for more input gm at the same supply current} 980 295 0 0 0.2 0.2 {}
+T {tail, 14.5 x 5 uA, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l66 lab=park}
@@ -276,20 +276,19 @@ C {devices/lab_pin.sym} 780 1250 0 0 {name=l184 lab=anode}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l185 lab=hold}
 C {devices/lab_pin.sym} 820 1250 0 0 {name=l186 lab=hold}
 T {pass device, own p-well in deep n-well, W = 40 keeps Vgs low enough for 300 uA at 1.7 V} 780 1295 0 0 0.2 0.2 {}
-T {The p-well to deep n-well junction under MP (6 x 8 um, about 15 fF to vdd) is not drawn.
-The kit's pw2dn diode model injects up to 2 uA of numerical current into hold in ngspice transients,
-so the junction is left to the extracted layout.} 980 1295 0 0 0.2 0.2 {}
+T {The p-well to deep n-well junction under MP (about 20 fF to vdd) stands in the wire-load file
+as a capacitor, because the kit's pw2dn model resolves its current only to microamperes.} 980 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1200 1250 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=72 perim=34 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1280 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1200 1220 0 0 {name=l190 lab=vdd}
 T {deep n-well to substrate, 8 x 9 um} 1180 1295 0 0 0.2 0.2 {}
 T {crossing detector: stops the holder as soon as hold passes vin} -400 1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MXT L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MXT L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l191 lab=cross_top}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l192 lab=ib}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l194 lab=vdd}
-T {tail 8 x 5 uA, drawn only while active} -20 1545 0 0 0.2 0.2 {}
+T {tail 16 x 5 uA, drawn only from the switch opening to the stop} -20 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MXTS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l195 lab=cross_tail}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l196 lab=active_b}
@@ -311,33 +310,33 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l207 lab=cross_a}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l208 lab=cross_a}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l210 lab=vss}
-T {diode loads with cross-coupled 0.85 x, gain about 7 and fast; MXDB 3 % narrower sets the trip 0.2 to 1.1 mV above the crossing} 780 1545 0 0 0.2 0.2 {}
+T {diode loads with cross-coupled 0.7 x, gain about 3, recover fast; MXDB 3 % narrower sets the trip 0.5 to 1.5 mV above the crossing} 780 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=MXDB L=0.5 W=7.76 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1470 0 0 {name=l211 lab=cross_b}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l212 lab=cross_b}
 C {devices/lab_pin.sym} 1020 1530 0 0 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 1020 1500 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MXNA L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MXNA L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l215 lab=cross_mirror}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l216 lab=cross_a}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l217 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l218 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1500 0 0 {name=MXPM L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1500 0 0 {name=MXPM L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1530 0 0 {name=l219 lab=cross_mirror}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l220 lab=cross_mirror}
 C {devices/lab_pin.sym} 1420 1470 0 0 {name=l221 lab=vdd}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l222 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MXPO L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MXPO L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l223 lab=cross}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l224 lab=cross_mirror}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l225 lab=vdd}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l226 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1500 0 0 {name=MXNB L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1500 0 0 {name=MXNB L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l227 lab=cross}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l228 lab=cross_b}
 C {devices/lab_pin.sym} 1820 1530 0 0 {name=l229 lab=vss}
 C {devices/lab_pin.sym} 1820 1500 0 0 {name=l230 lab=vss}
-T {L = 2, so output conductance shifts the trip by under 1 mV} 1780 1545 0 0 0.2 0.2 {}
+T {output branches at half the input current} 1780 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MXR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l231 lab=cross}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l232 lab=active_b}
@@ -375,12 +374,12 @@ C {devices/lab_pin.sym} 1020 1970 0 0 {name=l287 lab=stop}
 C {devices/lab_pin.sym} 980 2000 0 0 {name=l288 lab=stop_b}
 C {devices/lab_pin.sym} 1020 2030 0 0 {name=l289 lab=vss}
 C {devices/lab_pin.sym} 1020 2000 0 0 {name=l290 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1500 0 0 {name=MXCA L=0.5 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1500 0 0 {name=MXCA L=0.5 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1470 0 0 {name=l291 lab=cross_a}
 C {devices/lab_pin.sym} 2180 1500 0 0 {name=l292 lab=cross_b}
 C {devices/lab_pin.sym} 2220 1530 0 0 {name=l293 lab=vss}
 C {devices/lab_pin.sym} 2220 1500 0 0 {name=l294 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1500 0 0 {name=MXCB L=0.5 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1500 0 0 {name=MXCB L=0.5 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=l295 lab=cross_b}
 C {devices/lab_pin.sym} 2380 1500 0 0 {name=l296 lab=cross_a}
 C {devices/lab_pin.sym} 2420 1530 0 0 {name=l297 lab=vss}
