@@ -68,6 +68,7 @@ test: build check-post signoff
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/comparator.toml
 
 clean:
 	rm -rf netlist build

@@ -1,9 +1,48 @@
 Design notes
 ============
 
-Each note records a design failure met while building the converter, with its
-cause and its fix. Figures name the bench and corner and come from schematic
-simulation unless stated otherwise.
+The first part describes how the converter's timing-critical blocks work now.
+The notes below it record each design failure met while building the
+converter, with its cause and its fix. Figures name the bench and corner and
+come from schematic simulation unless stated otherwise.
+
+How the holder stops
+--------------------
+
+The holder tracks the rising pulse through the pass device and must stop
+charging the array as soon as the top plate passes the input. Three
+mechanisms do this, in the order in which they act.
+
+Crossing detector
+   A small comparator inside the holder (devices MX* in ``peak_holder``)
+   compares hold with vin while the holder is active. Its lvt PMOS pair
+   (16 x 0.5 um, bodies on vdd) works into diode loads with a 0.7 x
+   cross-coupled pair, and a mirror turns the difference into ``cross``.
+   MXDB is 3 % narrower than MXDA, which lifts the trip to between -1.9 mV
+   (ff_hot) and +1.0 mV (ss_cold) from the crossing, measured by a DC sweep
+   of the detector alone at 0.2, 0.45 and 0.7 V. When ``cross`` rises, the stop gate pulls
+   stage1 to vdd and opens the Miller branch, as ``park`` does, so the anode
+   falls to the follower's clamp and the pass device turns off within about
+   2 ns. A 5 uA hysteresis current then holds the stop through the 3 to 5 mV
+   turn-off step that the falling anode couples into hold. The detector
+   draws 80 uA, but only from the switch opening to the stop.
+
+Asynchronous stop in the logic
+   The raw flag sets the stop flop through ``peak && window`` without waiting
+   for the synchroniser, and ``park`` follows the flop. The window opens on
+   trig's rising edge in idle tracking and closes as the search starts, so
+   a flag that is already high as the window opens still stops the holder,
+   and a flag that is high at re-arm opens nothing. The search starts two
+   clock cycles later from the synchronised stop.
+
+Timed stop of a forced event
+   A forced event has no flag. The sequencer sets the same stop flop five
+   cycles after the switch opens, by which time the crossing detector has
+   already stopped the holder on the flat input.
+
+The b5 group is switched to vss on the same edge that opens the switch and
+restored as the search starts, so the holder always charges the top plate
+from about 25 mV below the input, for a pulse and for ``force`` alike.
 
 Logic
 -----
@@ -278,6 +317,77 @@ Ready current lowered, with a cost in code error
    code error grows from 4.8 to 6.6 LSB at tt and to 10.4 LSB at ff_hot.
    The gap is the holder's overshoot after a pulse's peak, which a flat
    input does not have.
+
+Holder stopped by the flag only
+   With the stop taken from the synchronised flag, the holder went on
+   charging for 33 to 50 ns after the raw flag, and a forced event had no
+   such interval. Pulses were held 5.6 to 8.7 mV above their peaks against
+   -2.8 mV for the flat event at tt. The stop flop is now set by the raw flag
+   inside the window, and park follows it within about 1 ns. That alone left
+   a flat input, which the holder approaches from 25 mV below, settling 11 to
+   18 mV above vin over 100 ns, because the Miller integrator winds the anode
+   down only slowly once the error is small.
+
+Crossing detector, first cut
+   A single-ended detector (diode-loaded pair, 1 : 1 output mirror, output
+   3 % weaker on the hold side) set a latch that parked the output stage. It
+   stopped the flat event at +1.6 mV and the pulses at +1.6 to +4.2 mV at
+   tt, and the codes were within 1.8 LSB. At ff_hot the output mirror's
+   drain-voltage mismatch moved the trip to -7 mV, so the flat event stopped
+   11 mV below vin and the forced zero read 15 LSB low. The trip moved from
+   -7 to +2 mV over the corners (DC sweep of the detector alone).
+
+Crossing detector, accurate but slow
+   Cross-coupled loads (0.85 x) ahead of an L = 2 output mirror held the DC
+   trip to +0.2 to +1.1 mV at every corner and input level, but the output
+   branch carried only 2.5 uA. On a 0.5 mV/ns ramp the detector tripped
+   13 mV late, so the flat event overshot to +7 mV at ss_hot while the
+   pulses, which hardly overshoot there, stopped at their flags. Code error
+   was -9.2 LSB at ss_hot and -7.8 LSB at ss_cold (``convert``).
+
+Latch with no operating point
+   The latch that held the detector's stop made ``stability`` fail at every
+   corner, because ngspice resolved its operating point with the latch set
+   and the output stage parked, whatever the node sets. The latch is now a
+   hysteresis current in the detector, so the stop has a single state for
+   each input. The stability bench shifts hold 10 mV below fb in its loop
+   break, so the detector sees hold below vin and the loop has an operating
+   point with the pass device on.
+
+Group lowered after the detector had stopped
+   With b5 lowered one clock cycle after the switch opened, the detector
+   stopped a forced event at once, because hold sat within a millivolt of
+   vin until the group fell. The zero code read 33 LSB low at tt. The group
+   now falls on the edge that opens the switch.
+
+Crossing detector, third cut
+   The cross-coupled loads went to 0.7 x, the output branches to half the
+   input current with L = 1, and the tail to 80 uA. On a 0.5 mV/ns ramp the
+   detector now trips 1.6 to 4.1 mV past the crossing. The holder's own tail
+   went from 10 to 13 units of 5 uA, so it follows the pulses at the slow
+   corners more closely. The worst code error is now -5.2 LSB on the 0.1 V
+   pulse at ss_cold (``convert``), where the holder still lags that pulse by
+   about 15 mV at its peak and stops 3.6 mV below it. A tail of 16 units
+   brought ss_cold to -3.8 LSB but left ss_hot at -5.4 LSB. A tail of 14.5
+   units gave -5.0 and -4.2 LSB, but the 0.3 V event's top plate was still
+   0.42 mV from vin at t0 + 340 ns at ss_cold, so that event missed its
+   reset. The tail stays at 13 units, where that margin is 0.15 mV.
+
+Smaller lowered group
+   Lowering b4 (12.5 mV) instead of b5 was tried to shorten the flat event's
+   approach. It made ss_hot and ss_cold worse (-6.2 LSB), so b5 stays.
+
+Holder offset over the mismatch samples
+   The holder's static offset spreads with 6.0 mV sigma over ten seeds at tt
+   (``holder_offset``), four times the 1.5 mV budget, and the crossing
+   detector's trip with about 7.1 mV sigma. Sensitivity runs with the kit's
+   mismatch coefficients give the contributors: the OTA's input pair
+   3.9 mV, its fold sinks 2.6 mV (their gm is 2.2 times the pair's) and its
+   mirror loads 3.4 mV. The detector's pair gives 5.5 mV, its diodes 3.3 mV
+   and its cross-coupled pair 3.0 mV. Sizing to the budget would take about
+   18 times the gate area and put about 2 pF on vin, so offset storage
+   during idle tracking, as in the peak comparator, is the intended fix. It
+   is not built yet.
 
 Comparator layout
 -----------------

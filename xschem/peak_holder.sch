@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l58 lab=casc}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l60 lab=vss}
 T {cascode gate, folds sit near 0.25 V} 780 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l61 lab=tail_top}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l64 lab=vdd}
-T {tail, 14.5 x 5 uA, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
+T {tail, 13 x 5 uA, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l66 lab=park}
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l207 lab=cross_a}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l208 lab=cross_a}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l210 lab=vss}
-T {diode loads with cross-coupled 0.7 x, gain about 3, recover fast; MXDB 3 % narrower sets the trip 0.5 to 1.5 mV above the crossing} 780 1545 0 0 0.2 0.2 {}
+T {diode loads with cross-coupled 0.7 x, gain about 3, recover fast; MXDB 3 % narrower lifts the trip to -1.9 to +1.0 mV from the crossing} 780 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=MXDB L=0.5 W=7.76 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1470 0 0 {name=l211 lab=cross_b}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l212 lab=cross_b}
