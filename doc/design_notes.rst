@@ -365,9 +365,11 @@ Crossing detector, third cut
    input current with L = 1, and the tail to 80 uA. On a 0.5 mV/ns ramp the
    detector now trips 1.6 to 4.1 mV past the crossing. The holder's own tail
    went from 10 to 13 units of 5 uA, so it follows the pulses at the slow
-   corners more closely. The worst code error is now -5.2 LSB on the 0.1 V
-   pulse at ss_cold (``convert``), where the holder still lags that pulse by
-   about 15 mV at its peak and stops 3.6 mV below it. A tail of 16 units
+   corners more closely. The worst code error is now -5.0 LSB on the 0.1 V
+   pulse at ss_hot and ss_cold (``convert`` in ``signoff run``, with the
+   extracted comparator), which meets the row with no margin. At ss_cold the
+   holder still lags that pulse by about 15 mV at its peak and stops 3.6 mV
+   below it. A tail of 16 units
    brought ss_cold to -3.8 LSB but left ss_hot at -5.4 LSB. A tail of 14.5
    units gave -5.0 and -4.2 LSB, but the 0.3 V event's top plate was still
    0.42 mV from vin at t0 + 340 ns at ss_cold, so that event missed its

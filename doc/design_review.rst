@@ -114,18 +114,107 @@ changed the plan. The last column names the bench or run that covers it, and
        4.5 mV low, while a forced event starts 2 mV low, already above the
        holder's balance point, so the zero code is only 2 mV low. The
        2.5 mV difference leaves 2.6 LSB at 0.1 V after zero removal.
-     - One group (b5, 32 LSB or 25 mV) is switched to vss a clock cycle
-       after the switch opens, in both event types, and restored as trial 1
-       starts. The holder then always charges the top plate from well below
-       its balance point. The logic takes the group's step off the code.
-     - ``convert`` code_error_mismatch. A holder with a forced -4.5 mV
-       offset is not run yet.
+     - One group (b5, 32 LSB or 25 mV) is switched to vss as the switch
+       opens, in both event types, and restored as trial 1 starts. The
+       holder then always charges the top plate from well below its balance
+       point. The logic takes the group's step off the code.
+     - ``convert`` code_error_mismatch. ``make review``: the case itself,
+       with a -4.5 mV source in series with the holder's input (below).
+
+Review of the first built converter
+-----------------------------------
+
+A second review read the built schematics, benches and logic with the logs of
+their runs, and checked the revised sequencing by reading and arithmetic. Its
+findings changed the holder, the logic and the holder benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - serious
+     - The holder was parked two synchroniser flops and a sequencer edge
+       after the raw flag (33 to 50 ns) and went on charging the array
+       meanwhile, while a forced event had no such interval. At tt pulses
+       were held 5.6 to 8.7 mV above their peaks against -2.8 mV for the
+       flat event, and the codes moved with the clock phase.
+     - The raw flag sets a stop flop in the logic asynchronously, and
+       ``park`` follows it. A forced event is stopped by the holder's
+       crossing detector and then by the same flop, five cycles after the
+       switch opens.
+     - ``peak_hold`` on the converter's sequence with the project row
+       pedestal_gap, and code_error at every corner.
+   * - R3-2
+     - serious
+     - Stopping at the flag leaves the charge that arrives between the input
+       peak and the flag, which grows with the flag delay (about 6 LSB at
+       ss_hot after zero removal and gain normalisation).
+     - A crossing detector in the holder parks the output stage as soon as
+       hold passes vin, with a trip within -1.9 and +1.0 mV of the
+       crossing over the corners.
+     - ``peak_hold`` with the project row flag_charge_spread (hold at the
+       flag less hold at the input peak, over 0.1 to 0.5 V).
+   * - R3-3
+     - serious
+     - The holder benches did not run the converter's sequence (fixed park
+       and b5 edges, no b5 step or wire loads in ``peak_flag``), and
+       ``convert`` ran one clock phase.
+     - ``peak_hold`` and ``peak_flag`` run the whole converter with the
+       compiled logic in d_cosim, and their arithmetic is in Tcl post
+       scripts with their own tests (``make check-post``).
+     - Every accuracy row. ``make review``: ``convert`` over four clock
+       phases at ss_cold and ff_hot (below).
+   * - R3-4
+     - serious
+     - The holder's offset is about four times its 1.5 mV budget, so a
+       high-offset sample flags before the peak at ff_hot and a low one late
+       at ss_hot.
+     - Contributors found (below). Offset storage during idle tracking is
+       the intended fix and is not built, so the rows stay open.
+     - Project rows peak_flag_delay_mismatch_ff_hot and
+       peak_flag_delay_mismatch_ss_hot (10 samples each). ``make review``:
+       ``holder_offset`` over ten seeds.
+   * - R3-5
+     - serious
+     - A stop left set at re-arm parks the holder through the next event. A
+       flag that rises before an edge-triggered set can see it is lost. The
+       stop's own pull-down can drop the flag and raise it again.
+     - A window flop set by trig's leading edge in idle tracking and cleared
+       as the search starts, a stop set by the level of flag and window, a
+       clear at the search and on rst_n, and the search started from the
+       synchronised stop.
+     - ``make review``: ``rearm`` and ``convert`` with a clock edge just
+       before the 0.5 V trigger (below). The logic's reset test and
+       self-checking bench are not built yet (``signoff/pending``).
+   * - R3-6
+     - moderate
+     - The kit's pw2dn model divides its series resistance by an area in
+       square microns, so the current into hold is resolved only to
+       microamperes. The 20 fF stand-in returned to vss instead of the deep
+       n-well on vdd.
+     - The junction stands in the wire-load file as 20 fF from hold to vdd.
+       An extracted holder must replace the kit's diode the same way.
+     - ``make review``: ``pwell_diode`` (below).
+   * - R3-7
+     - minor
+     - Code 991 in the over-range run is 1023 less the 32 LSB of the b5
+       correction, so every peak above about 0.775 V reads 991.
+     - A limit of the design, stated in the README: any peak above full
+       scale less the lowered group reads 991.
+     - ``make review``: ``over_range`` (below).
 
 Runs outside CI
 ---------------
 
-``make review`` runs these on the schematic with ``benches/review/review.toml``.
-The figures below come from one such run of the current design.
+``make review`` runs these with ``benches/review/review.toml``, on the
+schematics of every block, the comparator included. The figures below come
+from one such run of the current design.
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +226,117 @@ The figures below come from one such run of the current design.
    * - DR1
      - 0.3 V pulse at 100 ns, a 0.2 V pulse at 250 ns during its conversion,
        then a 0.1 V pulse at 700 ns, tt (``late_pulse``)
-     - Two codes, 640 and 387. The pulse during the conversion starts
-       nothing, and the 0.1 V code equals the one in ``convert``, ready
-       272.9 ns after its start.
-   * - DR8
-     - ``convert`` at ss_cold with the first clock edge at 1, 5, 9 and 13 ns
-     - All four events converted and reset by 340 ns at every phase. Code
-       error 2.2 to 7.6 LSB, gain error -0.16 %.
-   * - DR9
+     - Two codes, 638 and 381. The pulse during the conversion starts
+       nothing, and the 0.1 V code is within 1 LSB of the one in
+       ``convert``, ready 289.6 ns after its start.
+   * - DR8, R3-3
+     - ``convert`` with the first clock edge at 1, 5, 9 and 13 ns, at
+       ss_cold and at ff_hot
+     - All four events converted and reset by 340 ns at every phase. The
+       codes move by at most 1 LSB with the phase. Code error -5.2 to +1.0
+       LSB at ss_cold (the 0.1 V pulse misses the row by 0.2 LSB at three
+       phases) and +1.4 to +2.8 LSB at ff_hot.
+   * - DR9, R3-7
      - 0.6 V pulse (0.8 V peak, above full scale) then a 0.1 V pulse, tt
        (``over_range``)
-     - Code 991 (the holder stops 26 mV short of the 0.8 V peak), top plate
-       at most 0.86 V. The next 0.1 V pulse converts to 387 as usual.
+     - Code 991, the saturation of the b5 correction. The top plate reaches
+       0.86 V, and the next 0.1 V pulse converts to 381.
+   * - R2-1
+     - ``convert``'s four events with a -4.5 mV source in series with the
+       holder's input, tt (``holder_offset_case``), against the same deck
+       with the source at 0 V
+     - Codes 637, 896, 246 and 374 against 643, 901, 251 and 381. Every code
+       moves down by 5 to 7 LSB, the zero code included, so code error is
+       -2.0 to +1.0 LSB with the offset and 0 to +2.0 LSB without it.
+   * - R3-4
+     - Holder loop closed, DC input at 0.2, 0.45 and 0.7 V, 0.3 to 10 uA
+       drawn from hold, ten seeds at tt (``holder_offset``), and a 1 mV
+       source at each matched device's gate in copies of the netlist
+     - Static offset +1.1 to +1.7 mV without mismatch, 6.0 mV sigma over the
+       seeds (-8.6 to +10.4 mV). The contributors are in the table below.
+   * - R3-5
+     - 0.5 V pulse, then a 0.3 V pulse 60 ns after the first re-arm, tt
+       (``rearm``)
+     - The flag is still high (1.8 V) 0.5 ns before the first re-arm. Codes
+       902 and 647 (643 for the 0.3 V pulse alone, plus the first pulse's
+       tail), the second ready 262.9 ns after its start.
+   * - R3-5
+     - ``convert`` with the first clock edge at 6.6 ns, which puts a rising
+       edge 0.3 ns before the 0.5 V trigger at tt
+     - All four events converted, codes 643, 901, 251 and 381 as with the
+       usual phase within 1 LSB.
+   * - R3-6
+     - The kit's pw2dn diode, the same junction with no series resistance,
+       and a linear 20 fF, each to vdd from a floating 8 pF node stepped by
+       50 mV, tt (``pwell_diode``)
+     - The node on the kit's diode drifts by 22.5 mV in 290 ns (38.1 mV at
+       ff_hot and 45.3 mV at ss_cold), and the other two move by less than
+       0.1 uV.
+
+Holder offset contributors
+--------------------------
+
+Sigma of Vth comes from the kit's mismatch coefficients (``sw_mm_vth0`` in the
+combined models, divided by the square root of W x L). The gain is the shift
+of the holder's offset for 1 mV at one device's gate, at vin 0.45 V and 1 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 12 14
+
+   * - Group
+     - W x L (um)
+     - Sigma Vth (mV)
+     - Gain
+     - Input-referred sigma (mV)
+   * - OTA input pair M1, M2
+     - 32 x 0.5
+     - 2.72
+     - 1.00
+     - 3.85
+   * - OTA fold sinks MS1, MS2
+     - 16 x 1
+     - 0.84
+     - 2.2
+     - 2.61
+   * - OTA cascodes MC1, MC2
+     - 16 x 0.5
+     - 1.19
+     - 0.07
+     - 0.12
+   * - OTA mirror loads MLA, MLB
+     - 8 x 1
+     - 3.85
+     - 0.62
+     - 3.40
+   * - OTA total
+     -
+     -
+     -
+     - 5.77
+   * - Detector pair MXA, MXB
+     - 16 x 0.5
+     - 3.85
+     - 1.00
+     - 5.45
+   * - Detector diodes MXDA, MXDB
+     - 8 x 0.5
+     - 2.73
+     - 0.85
+     - 3.28
+   * - Detector cross-coupled pair MXCA, MXCB
+     - 6.8 x 0.5
+     - 2.96
+     - 0.73
+     - 3.03
+   * - Detector total
+     -
+     -
+     -
+     - 7.08
+
+The detector's figures were taken before its cross-coupled pair and its
+output mirror were resized to their present sizes. Sizing every group to the 1.5 mV budget would take about
+18 times the gate area and put about 2 pF on vin, so storing both offsets
+during idle tracking is the intended fix.
+

@@ -19,34 +19,53 @@ Sylvan-Peak is a 10-bit peak-sensing SAR converter IP for one channel of a SiPM 
                                                              code[9:0], ready, busy
 ```
 
-The converter waits in idle tracking with the track switch closed, so the array follows the input and every pulse tail. When the input rises 50 mV above its 0.2 V baseline, the trigger comparator opens the switch and releases the holder, which charges the array through a diode-connected nfet_01v8_lvt in its own p-well. Once the input has fallen 6.5 mV below the held value, the peak comparator raises `peak`, and two clock cycles later the logic parks the holder and runs ten trials on the held charge. With vcm = vref/2 the result is code = Vp x 1024 / vref, so the 0.2 V baseline reads about 256. `force` starts an event without a trigger and gives the zero-amplitude code.
+The converter waits in idle tracking with the track switch closed, so the array follows the input and every pulse tail. When the input rises 50 mV above its 0.2 V baseline, the trigger comparator opens the switch and releases the holder, and on the same edge the logic switches the b5 group to vss, which lowers the top plate by 25 mV. The holder then charges the array back up through a diode-connected nfet_01v8_lvt in its own p-well. A crossing detector inside the holder stops its output stage as soon as the top plate passes the input. Once the input has fallen 6.5 mV below the held value, the peak comparator raises `peak`, which stops the holder for good through a flop in the logic without waiting for the clock. The search starts from the synchronised stop and runs ten trials on the held charge, with the b5 group restored for the first trial. With vcm = vref/2 the result is code = Vp x 1024 / vref, so the 0.2 V baseline reads about 256. `force` starts an event without a trigger and gives the zero-amplitude code.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples at tt, from `signoff run signoff/sylvan_peak.toml`.
+The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| converts_typical | 4 events | 4 | tt | met |
-| converts | 4 events | 4 | every corner | met |
-| top_plate_low | at least 0 V | 0.176 V | ss_cold | met |
-| top_plate_high | at most 1.7 V | 0.760 V | ff_hot | met |
-| peak_hold_error | within 2.5 mV | -5.1 mV | ss_cold (tt: -2.0 mV) | pending |
-| peak_flag_delay | 0 to 40 ns | 2.6 to 26.6 ns | ff_hot, ss_hot | met |
-| code_error | within 5 LSB | 10.4 LSB | ff_hot (tt: 6.6 LSB) | pending |
-| gain_error | within 3 % | 4.4 % | ff_hot (tt: 2.7 %) | pending |
-| latch_decision | at most 3 ns | 2.04 ns | ss_cold | met (schematic; the row asks for the extracted layout) |
-| supply_current | at most 500 uA | 429 uA | tt (logic 151 uA from OpenSTA) | met |
-| peak_flag_delay_mismatch | 0 to 40 ns | 4.4 to 32.4 ns | 10 samples | met |
-| peak_hold_error_mismatch | within 2.5 mV | -3.2 mV | 10 samples | pending |
-| code_error_mismatch | within 5 LSB | 8.6 LSB | 4 samples | pending |
-| peak_loop_phase_margin | at least 45 deg | 56.3 deg | ff_hot | met |
-| bias_startup | at most 5 us | 1.86 us | ff_cold | met |
-| dnl, model_agreement, logic and flow rows | | not built yet | | pending |
-| latch_decision_fast (stretch) | at most 1.5 ns | 2.04 ns | ss_cold | missed |
+| Row | Limit | Worst figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| converts_typical, converts | 4 events | 4 | every corner | convert | met |
+| top_plate_low | at least 0 V | 0.175 V | ff_cold | convert | met |
+| top_plate_high | at most 1.7 V | 0.747 V | ff_hot | convert | met |
+| peak_hold_error | within 2.5 mV | -2.59 mV | ss_hot (tt: -2.18 mV) | peak_hold | pending |
+| peak_flag_delay | 0 to 40 ns | 1.0 to 26.4 ns | ff_hot, ss_hot | peak_flag | met |
+| code_error | within 5 LSB | -5.0 LSB | ss_hot and ss_cold (tt: -1.0 and +1.0 LSB) | convert | met |
+| gain_error | within 3 % | 2.5 % | ff_hot (tt: 1.6 %) | convert | met |
+| latch_decision | at most 3 ns | 2.46 ns | ss_cold | comparator (extracted) | met |
+| supply_current | at most 500 uA | 430 uA | tt (logic 148 uA from OpenSTA) | supply | met |
+| peak_flag_delay_mismatch | 0 to 40 ns | 4.7 to 38.3 ns | 10 samples at tt | peak_flag | met |
+| peak_hold_error_mismatch | within 2.5 mV | -3.54 mV | 10 samples at tt | peak_hold | pending |
+| code_error_mismatch | within 5 LSB | -3.8 LSB | 4 samples at tt | convert | met |
+| peak_loop_phase_margin | at least 45 deg | 56.6 deg | ff_hot | stability | met |
+| bias_startup | at most 5 us | 1.86 us | ff_cold | startup | met |
+| pedestal_gap (project) | within 1 mV | 4.81 mV | ff_hot (tt: 2.14 mV) | peak_hold | pending |
+| flag_charge_spread (project) | at most 1 mV | 12.1 mV | ss_cold (tt: 6.0 mV) | peak_hold | pending |
+| peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | -0.62 ns | 10 samples at ff_hot | peak_flag | pending |
+| peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 44.2 ns | 10 samples at ss_hot | peak_flag | pending |
+| dnl, model_agreement, logic and flow rows | | not built yet | | | pending |
+| latch_decision_fast (stretch) | at most 1.5 ns | 2.46 ns | ss_cold | comparator (extracted) | missed |
 
+`signoff run signoff/comparator.toml` signs off the drawn preamp and latch on their own. DRC and LVS are clean, and the extracted comparator decides a 1 mV overdrive in 0.44 to 2.46 ns over the five corners. The pass at ff_hot rests on a 0.25 fF balance of the preamp's output wiring (see `doc/design_notes.rst`).
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+An input above full scale saturates. Any peak above about 0.775 V (an amplitude above about 0.575 V on the 0.2 V baseline) reads 991, which is 1023 less the 32 LSB that the logic takes off for the lowered b5 group. The holder still holds such a peak (the top plate reached 0.86 V for a 0.6 V pulse at tt, `over_range`), and the next event converts normally.
+
+## Event timing
+
+Clock edges are counted in 60 MHz cycles. The times are those of the 0.3 V pulse and of the forced event at tt (`convert`).
+
+| Step | Pulse | Forced event |
+|---|---|---|
+| Switch opens, b5 lowered, holder released | trig's rising edge, without the clock (9 ns after the pulse starts) | first rising edge with `force` high (edge 0) |
+| Holder stops | crossing detector, then the raw flag through the stop flop (7.9 ns after the input peak) | crossing detector, then the stop flop at edge 5 |
+| Search starts, b5 restored, trial 1 | third rising edge after the stop | edge 8 |
+| Trials | one a cycle, the array switched on the rising edge and the latch strobed on the falling edge | the same |
+| Code and `ready`, switch closed, array at the track code | tenth edge after the search starts (273 ns after the pulse starts) | edge 18 |
+| Armed for the next trigger | next edge | edge 19 |
 
 ## Blocks
 
@@ -56,20 +75,20 @@ Leaf blocks are xschem schematics in `xschem/`, netlisted by `make` into `netlis
 |---|---|---|
 | bias | vdd vss ib_holder ib_peak ib_trig ib_preamp | Beta multiplier on res_high_po with start-up, each output sinks 5 uA |
 | reference | vref vcm vtrig vss | vref decoupling, res_high_po divider for vcm = vref/2 and vtrig = 5 vref/16 |
-| peak_holder | vin fb hold park ready ib vdd vss | Two-stage Miller OTA with folded-cascode first stage and class-AB pull-up, diode-connected nfet_01v8_lvt pass device with its body on hold, hold follower for the park level |
+| peak_holder | vin fb hold park ready ib vdd vss | Two-stage Miller OTA with folded-cascode first stage and class-AB pull-up, diode-connected nfet_01v8_lvt pass device with its body on hold, hold follower for the park level, crossing detector that stops the output stage once hold passes vin |
 | track_switch | vin hold track vdd vss | Bootstrapped NMOS switch |
 | peak_comparator | vin hold track ib peak vdd vss | Continuous-time comparator with a 6.5 mV threshold, offset stored while `track` is high |
 | trigger_comparator | vin vtrig ib trig vdd vss | Continuous-time comparator with a little hysteresis |
 | cdac | top b9 ... b0 vss | 1023 binary-weighted cap_mim_m3_1 units of 8 fF and one terminating unit |
 | dac_driver | d bot vref vdd vss | Break-before-make bottom-plate switch, repeated per bit group |
-| preamp | inp inn outp outn ib vdd vss | PMOS-input resistive-load preamplifier, gain about 8 |
-| latch | inp inn clk outp outn vdd vss | StrongARM latch with a NOR set-reset output latch |
+| preamp | inp inn outp outn ib vdd vss | PMOS-input resistive-load preamplifier, gain about 8, drawn in Magic (`layout/preamp.tcl`) |
+| latch | inp inn clk outp outn vdd vss | StrongARM latch with a NOR set-reset output latch, drawn in Magic (`layout/latch.tcl`) |
 | comparator | inp inn clk outp outn ib vdd vss | preamp and latch (SPICE) |
 | sar_dac | top dac9 ... dac0 vref vdd vss | cdac and 36 dac_driver instances (SPICE) |
 | sylvan_peak | vin vref clk rst_n force code9 ... code0 ready peak busy vdd vss | Whole converter with the logic in d_cosim (SPICE) |
-| sar_logic | clk rst_n trig peak force_start decision latch_clk park track dac[9:0] code[9:0] ready busy | Trigger flop, synchroniser, sequencer and search register (SystemVerilog) |
+| sar_logic | clk rst_n trig peak force_start decision latch_clk park track dac[9:0] code[9:0] ready busy | Window and stop flops, synchronisers, sequencer and search register (SystemVerilog) |
 
-The logic's input is named `force_start`, because `force` is a Verilog keyword. One clock cycle after the switch opens, the logic switches the b5 group to vss, which lowers the top plate by 25 mV, and it restores the group as the first trial starts. The holder therefore always charges the array from below, for a pulse and for `force` alike, and the logic takes the group's 32 LSB off the code. Estimated wire loads are listed in `spice/wires.spice`.
+The logic's input is named `force_start`, because `force` is a Verilog keyword. The logic takes the lowered group's 32 LSB off the code. Estimated wire loads are listed in `spice/wires.spice`. The input pairs of the preamp and of the latch are common-centroid with dummies, and their layouts are shown in `doc/preamp_layout.png` and `doc/latch_layout.png`.
 
 ## Ports
 
@@ -88,14 +107,16 @@ The logic's input is named `force_start`, because `force` is a Verilog keyword. 
 
 ## Tools and set-up
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus `d_cosim` library, xschem, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus `d_cosim` library, xschem, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Tcl (`tclsh`), and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics, compiles the logic, estimates the logic's power and converts the four bench events at the typical corner, printing the codes |
-| `make test` | Runs what CI runs: the build and `signoff run signoff/sylvan_peak.toml` |
+| `make` | Netlists the schematics, compiles the logic, estimates the logic's power, draws the comparator's layouts and converts the four bench events at the typical corner, printing the codes |
+| `make test` | Runs what CI runs: the build, the tests of the benches' Tcl scripts (`make check-post`), `signoff run signoff/sylvan_peak.toml` and `signoff run signoff/comparator.toml` |
+
+Two more targets run what is too long for CI, and their results are recorded in `doc/design_review.rst`. `make review` runs the design-review cases, and `make crossings` runs each block's shortest bench at the corner crossings.
 
 `signoff sim signoff/sylvan_peak.toml BENCH --corner tt` runs one bench at one corner while you work.
 
@@ -104,10 +125,11 @@ Two commands do all the set-up on a fresh machine:
 | Folder | Content |
 |---|---|
 | `xschem/` | Leaf blocks as xschem schematics, each size with its reason |
+| `layout/` | Magic Tcl scripts that draw the preamp and the latch |
 | `spice/` | Hand-written levels above them: comparator, sar_dac, the whole converter and its estimated wire loads |
 | `rtl/` | SAR logic in SystemVerilog |
-| `benches/` | ngspice benches, one for each group of rows |
+| `benches/` | ngspice benches, one for each group of rows, their shared stimuli, the Tcl post scripts and the review benches |
 | `scripts/` | Synthesis and power estimate of the logic |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `tests/` | Planted faults and test inputs |
+| `signoff/` | Sign-off configurations of the converter and of the drawn comparator, locked limits and the pending list |
+| `tests/` | Planted faults, the tests of the post scripts and their generated inputs |
 | `doc/` | Design review record and design notes |
