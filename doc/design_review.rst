@@ -340,3 +340,77 @@ output mirror were resized to their present sizes. Sizing every group to the 1.5
 18 times the gate area and put about 2 pF on vin, so storing both offsets
 during idle tracking is the intended fix.
 
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench once at the crossings of
+process, supply, temperature and passives that the specification's ranges
+allow, with ``benches/review/crossings.toml``. The comparator is simulated
+from its extracted layout, every other block from its schematic. The limits
+are those of the project's rows, and for ``peak_comparator_check`` and
+``dac_settle``, which have no row, those that the converter's budgets give
+(no false flag, a flag 0 to 40 ns after the static threshold crossing,
+settling within 8 ns of the clock edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Bench and figure
+     - ss, 1.7 V, -20 C, typical R and C
+     - ff, 1.7 V, 85 C, low R and C
+     - ff, 1.9 V, 85 C, high R and C
+     - ff, 1.9 V, -20 C, high R and C
+     - ss, 1.7 V, 85 C, low R and C
+     - ss, 1.7 V, -20 C, low R and C
+   * - ``comparator`` decision (ns, at most 3)
+     - 2.04
+     - 0.52
+     - 0.51
+     - 1.31
+     - 0.72
+     - 1.65
+   * - ``stability`` phase margin (deg, at least 45)
+     - 64.9
+     - 56.6
+     - 59.3
+     - 62.3
+     - 61.9
+     - 59.2
+   * - ``startup`` settling (us, at most 5)
+     - 0.98
+     - 0.12
+     - 1.27
+     - 2.27
+     - 0.13
+     - 0.74
+   * - ``peak_comparator_check`` false flags (at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``peak_comparator_check`` flag delay (ns, 0 to 40)
+     - -3.8 (missed)
+     - 2.0
+     - 3.6
+     - 2.6
+     - -9.5 (missed)
+     - -16.3 (missed)
+   * - ``dac_settle`` settling (ns, at most 8)
+     - 5.45
+     - 4.93
+     - 5.71
+     - 5.60
+     - 5.12
+     - 5.00
+
+Every block works at every crossing. The peak comparator's bench misses at
+the three slow crossings with typical or low passives, where the 0.5 V
+pulse flags 3.8 to 16.3 ns before its peak. Its static thresholds there are
+still 4.4 to 5.4 mV, so the passives move the 0.5 V pulse's dynamic threshold
+by about 10 mV, and the locked slow corners, which pair slow transistors with
+high passives, do not show it. The case is listed in ``signoff/pending`` and is
+not mended yet.
+
