@@ -44,6 +44,55 @@ The b5 group is switched to vss on the same edge that opens the switch and
 restored as the search starts, so the holder always charges the top plate
 from about 25 mV below the input, for a pulse and for ``force`` alike.
 
+The table gives hold less the input peak (less vin for the forced event) at
+four moments, at tt, from ``peak_hold`` in the ``signoff run`` that the README
+quotes. The nominal 25 mV of the b5 step is taken off every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Event
+     - At the flag (mV)
+     - Before the stop (mV)
+     - After the stop (mV)
+     - After the restore (mV)
+   * - 0.1 V pulse
+     - -1.51
+     - -1.53
+     - -1.23
+     - -1.52
+   * - 0.3 V pulse
+     - +5.76
+     - +4.15
+     - +1.46
+     - +1.22
+   * - 0.2 V pulse
+     - +3.10
+     - +2.00
+     - +0.68
+     - +0.42
+   * - 0.4 V pulse
+     - +6.05
+     - +5.66
+     - +1.83
+     - +1.58
+   * - 0.5 V pulse
+     - +5.63
+     - +6.30
+     - +1.87
+     - +1.62
+   * - Forced event
+     - no flag
+     - -1.06
+     - -1.17
+     - -1.48
+
+The stop is the logic's park, which for a pulse follows the flag by about
+1 ns. The 3 to 5 mV drop after the stop is the turn-off step that the falling
+anode couples into hold. The 0.1 V pulse shows no such drop, because its hold
+no longer moves from the flag on.
+
 Logic
 -----
 
@@ -380,10 +429,11 @@ Smaller lowered group
    approach. It made ss_hot and ss_cold worse (-6.2 LSB), so b5 stays.
 
 Holder offset over the mismatch samples
-   The holder's static offset spreads with 6.0 mV sigma over ten seeds at tt
-   (``holder_offset``), four times the 1.5 mV budget, and the crossing
-   detector's trip with about 7.1 mV sigma. Sensitivity runs with the kit's
-   mismatch coefficients give the contributors: the OTA's input pair
+   The holder's static offset spreads with 4.9 mV sigma over ten seeds at tt
+   (``holder_offset``), three times the 1.5 mV budget, and the crossing
+   detector's trip with about 7 mV sigma. Sensitivity runs with the kit's
+   mismatch coefficients, made before the holder's tail and detector took
+   their present sizes (6.0 mV sigma then), give the contributors: the OTA's input pair
    3.9 mV, its fold sinks 2.6 mV (their gm is 2.2 times the pair's) and its
    mirror loads 3.4 mV. The detector's pair gives 5.5 mV, its diodes 3.3 mV
    and its cross-coupled pair 3.0 mV. Sizing to the budget would take about

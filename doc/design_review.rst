@@ -252,8 +252,10 @@ from one such run of the current design.
      - Holder loop closed, DC input at 0.2, 0.45 and 0.7 V, 0.3 to 10 uA
        drawn from hold, ten seeds at tt (``holder_offset``), and a 1 mV
        source at each matched device's gate in copies of the netlist
-     - Static offset +1.1 to +1.7 mV without mismatch, 6.0 mV sigma over the
-       seeds (-8.6 to +10.4 mV). The contributors are in the table below.
+     - 4.9 mV sigma over the seeds (-7.9 to +8.6 mV) on the present holder.
+       On the holder before its tail and detector were resized, +1.1 to
+       +1.7 mV without mismatch and 6.0 mV sigma. The contributors, taken
+       on that holder, are in the table below.
    * - R3-5
      - 0.5 V pulse, then a 0.3 V pulse 60 ns after the first re-arm, tt
        (``rearm``)
@@ -276,7 +278,8 @@ from one such run of the current design.
 Holder offset contributors
 --------------------------
 
-Sigma of Vth comes from the kit's mismatch coefficients (``sw_mm_vth0`` in the
+The figures were taken on the holder before its tail went from 10 to 13
+units and its detector was resized. Sigma of Vth comes from the kit's mismatch coefficients (``sw_mm_vth0`` in the
 combined models, divided by the square root of W x L). The gain is the shift
 of the holder's offset for 1 mV at one device's gate, at vin 0.45 V and 1 uA.
 

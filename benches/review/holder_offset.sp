@@ -27,10 +27,10 @@ cpeak peak 0 5f
 * pass device current
 iload hold 0 dc 1u
 
-* Hold the crossing latch cleared with a bench-only source. The detector
-* trips once hold is about 0.7 mV above vin, below the nominal offset, and a
-* set latch parks the output stage and leaves an operating point with no loop.
-vclear xhold.crossed 0 0
+* Hold the crossing detector's output low with a bench-only source. The
+* detector trips near the crossing, below the nominal offset, and a tripped
+* detector parks the output stage and leaves an operating point with no loop.
+vclear xhold.cross 0 0
 
 .control
 set num_threads=1

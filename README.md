@@ -50,9 +50,11 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 
 `signoff run signoff/comparator.toml` signs off the drawn preamp and latch on their own. DRC and LVS are clean, and the extracted comparator decides a 1 mV overdrive in 0.44 to 2.46 ns over the five corners. The pass at ff_hot rests on a 0.25 fF balance of the preamp's output wiring (see `doc/design_notes.rst`).
 
+The code_error row is met with no margin. With the schematic comparator and the clock phase stepped over one period at ss_cold, the 0.1 V pulse reads 5.0 to 5.2 LSB low (`make review`, recorded in `doc/design_review.rst`).
+
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-An input above full scale saturates. Any peak above about 0.775 V (an amplitude above about 0.575 V on the 0.2 V baseline) reads 991, which is 1023 less the 32 LSB that the logic takes off for the lowered b5 group. The holder still holds such a peak (the top plate reached 0.86 V for a 0.6 V pulse at tt, `over_range`), and the next event converts normally.
+An input above full scale saturates. Any peak above about 0.775 V (an amplitude above about 0.575 V on the 0.2 V baseline) reads 991, which is 1023 less the 32 LSB that the logic takes off for the lowered b5 group. The holder still holds such a peak (the top plate reached 0.86 V for a 0.6 V pulse at tt, `over_range` in `make review`), and the next event converts normally.
 
 ## Event timing
 
