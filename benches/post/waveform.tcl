@@ -283,7 +283,8 @@ proc waveform::events {data vdd} {
 # Input peak of a pulse and its time
 # The window runs from the opening to just before the stop. A flag raised
 # before the input peaks stops the holder with vin still rising, and the
-# peak is then taken at the window's end, which understates the lead.
+# peak is then taken at the window's end, which understates how early the
+# flag came.
 proc waveform::input_peak {data event} {
     variable edge_margin
     set open [dict get $event open]
