@@ -46,7 +46,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1

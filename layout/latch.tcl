@@ -5,14 +5,9 @@ snap internal
 cellname create latch
 load latch
 
-# Drawing helpers, all in um
-proc grid {um} { return [expr {round($um * 200)}] }
+source [file join [file dirname [info script]] drawing.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# Drawing helpers, all in um
 
 proc hbar {layer y x1 x2 half} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc vbar {layer x y1 y2 half} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
@@ -61,18 +56,6 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 # Horizontal tap strip with li and metal1 over its contacts
@@ -316,10 +299,6 @@ rect nwell [expr {-$edge - 0.18}] [expr {$row_p - 0.18}] [expr {$edge + 0.18}] [
 
 puts "latch: labelling ports"
 
-proc port {name layer x y} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-}
 port inp m3 0 2.3
 port inn m3 0 2.95
 port clk m1 0 $clk_bar
@@ -328,17 +307,4 @@ port outn m3 0 $out_high
 port vdd m1 0 $rail_vdd
 port vss m1 0 $rail_vss
 
-select top cell
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    incr errors [llength $boxes]
-    puts "latch: [llength $boxes] x $why"
-}
-puts "latch: $errors Magic DRC errors in the top cell"
-
-file mkdir build/layout
-gds write build/layout/latch.gds
-puts "latch: wrote build/layout/latch.gds"
-quit -noprompt
+finish latch

@@ -5,13 +5,9 @@ snap internal
 cellname create preamp
 load preamp
 
-# Drawing helpers, all in um
-proc grid {um} { return [expr {round($um * 200)}] }
+source [file join [file dirname [info script]] drawing.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+# Drawing helpers, all in um
 
 proc kit_cell {model args} {
     box values 0 0 0 0
@@ -35,19 +31,6 @@ proc place {cell name x y layer} {
     set oy [expr {[grid $y] - ([lindex $centre 1] + [lindex $centre 3]) / 2}]
     getcell $cell child 0 0 parent $ox $oy
     identify $name
-}
-
-# Via1 with metal drawn out vertically, so that columns 0.44 um apart can take one each
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 # Drop from a metal1 terminal at y1 to a metal3 track at y2
@@ -200,10 +183,6 @@ drop 0.415 -3.7 -3.7
 
 puts "preamp: labelling ports"
 
-proc port {name layer x y} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-}
 port inp m1 $col(5) 1.32
 port inn m1 $col(5) -1.32
 port outp m3 $col(5) -3.7
@@ -212,14 +191,4 @@ port ib m1 $mgate(7) [expr {$my + 1.32}]
 port vdd m1 $mgate(4) [expr {$my - 1.7}]
 port vss m1 -0.415 [expr {$ry - 33.3}]
 
-select top cell
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] { incr errors [llength $boxes] }
-puts "preamp: $errors Magic DRC errors in the top cell"
-
-file mkdir build/layout
-gds write build/layout/preamp.gds
-puts "preamp: wrote build/layout/preamp.gds"
-quit -noprompt
+finish preamp
