@@ -20,13 +20,12 @@ proc peak_flag::measure {data events pulses} {
 }
 
 proc peak_flag::report {rows} {
-    set nanoseconds {apply {{time} {format %.2f [expr {$time * 1e9}]}}}
     puts "Raw flag against the input peak"
     puts [format "%-5s %9s %8s %9s %9s %9s" pulse open_ns peak_V peak_ns flag_ns delay_ns]
     foreach row $rows {
         puts [format "%-5s %9s %8.4f %9s %9s %9.3f" [dict get $row number] \
-            [{*}$nanoseconds [dict get $row open]] [dict get $row input_peak] \
-            [{*}$nanoseconds [dict get $row peak_time]] [{*}$nanoseconds [dict get $row flag]] \
+            [waveform::nanoseconds [dict get $row open]] [dict get $row input_peak] \
+            [waveform::nanoseconds [dict get $row peak_time]] [waveform::nanoseconds [dict get $row flag]] \
             [dict get $row delay]]
     }
     foreach row $rows {
@@ -41,13 +40,9 @@ proc peak_flag::report {rows} {
 
 proc peak_flag::main {arguments} {
     set options [waveform::options $arguments {pulses forced}]
-    set vdd [waveform::supply]
-    set folder [waveform::environment SIGNOFF_DIR]
 
     # read the run and find its events
-    set data [waveform::read_data [file join $folder holder_waveforms.txt] $waveform::columns]
-    set events [waveform::events $data $vdd]
-    waveform::expect_events $events [dict get $options pulses] [dict get $options forced]
+    lassign [waveform::run_events $options] data events
 
     # measure and print
     report [measure $data $events [dict get $options pulses]]

@@ -93,7 +93,6 @@ proc peak_hold::measure {data events pulses step} {
 }
 
 proc peak_hold::report {result step} {
-    set nanoseconds {apply {{time} {format %.2f [expr {$time * 1e9}]}}}
     puts "Hold less input in mV, with the b5 step of [format %.2f [expr {$step * 1e3}]] mV added while the group is lowered."
     puts "A pulse is taken against its input peak, a forced event against vin at each moment."
     puts "The flag charge is hold at the flag less hold at the input peak."
@@ -102,7 +101,7 @@ proc peak_hold::report {result step} {
         after_stop after_restore flag_charge]
     foreach row [dict get $result rows] {
         if {[dict get $row kind] eq "pulse"} {
-            set pulse [list [{*}$nanoseconds [dict get $row peak_time]] \
+            set pulse [list [waveform::nanoseconds [dict get $row peak_time]] \
                 [format %.4f [dict get $row input_peak]] [format %.3f [dict get $row at_flag]]]
             set charge [format %.3f [dict get $row flag_charge]]
         } else {
@@ -110,9 +109,9 @@ proc peak_hold::report {result step} {
             set charge -
         }
         puts [format "%-5s %-6s %8s %8s %8s %10s %8s %7s %8s %11.3f %10.3f %13.3f %11s" \
-            [dict get $row number] [dict get $row kind] [{*}$nanoseconds [dict get $row open]] \
-            [{*}$nanoseconds [dict get $row lower]] [{*}$nanoseconds [dict get $row stop]] \
-            [{*}$nanoseconds [dict get $row restore]] {*}$pulse [dict get $row before_stop] \
+            [dict get $row number] [dict get $row kind] [waveform::nanoseconds [dict get $row open]] \
+            [waveform::nanoseconds [dict get $row lower]] [waveform::nanoseconds [dict get $row stop]] \
+            [waveform::nanoseconds [dict get $row restore]] {*}$pulse [dict get $row before_stop] \
             [dict get $row after_stop] [dict get $row after_restore] $charge]
     }
     foreach row [dict get $result rows] {
@@ -128,13 +127,9 @@ proc peak_hold::report {result step} {
 proc peak_hold::main {arguments} {
     set options [waveform::options $arguments {pulses forced vref}]
     set step [group_step [dict get $options vref]]
-    set vdd [waveform::supply]
-    set folder [waveform::environment SIGNOFF_DIR]
 
     # read the run and find its events
-    set data [waveform::read_data [file join $folder holder_waveforms.txt] $waveform::columns]
-    set events [waveform::events $data $vdd]
-    waveform::expect_events $events [dict get $options pulses] [dict get $options forced]
+    lassign [waveform::run_events $options] data events
 
     # measure and print
     set result [measure $data $events [dict get $options pulses] $step]

@@ -361,3 +361,19 @@ proc waveform::supply {} {
     }
     return $vdd
 }
+
+# Read the run's data file and find its events, as many as the deck runs
+# Returns the data and the list of events.
+proc waveform::run_events {options} {
+    set vdd [supply]
+    set folder [environment SIGNOFF_DIR]
+    set data [read_data [file join $folder holder_waveforms.txt] $waveform::columns]
+    set found [events $data $vdd]
+    expect_events $found [dict get $options pulses] [dict get $options forced]
+    return [list $data $found]
+}
+
+# Time in ns for the printed tables
+proc waveform::nanoseconds {time} {
+    return [format %.2f [expr {$time * 1e9}]]
+}
