@@ -3,16 +3,15 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/sylvan_peak.toml
-LIBERTY    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlist rtl power layout convert test signoff review clean
+.PHONY: all build netlist rtl flow power layout model convert test signoff review clean
 
 all: build convert
 
-build: netlist rtl power layout
+build: netlist rtl flow power layout model
 
 # netlist every leaf block
 netlist: $(NETLISTS)
@@ -25,20 +24,50 @@ netlist/%.spice: xschem/%.sch xschem/xschemrc
 # compile the logic for d_cosim
 rtl: build/rtl/sar_logic.vvp
 
-build/rtl/sar_logic.vvp: rtl/sar_logic.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+RTL := rtl/sar_logic.sv rtl/clock_gate.sv
 
-# synthesise the logic and estimate its supply current
+build/rtl/sar_logic.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# compile the model of the chain around the logic
+MODEL_RTL := $(wildcard rtl/*.sv)
+
+model: build/model/convert.vvp build/model/dnl.vvp
+
+build/model/%.vvp: model/sylvan_peak_model.sv model/%_tb.sv $(MODEL_RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ model/sylvan_peak_model.sv model/$*_tb.sv $(MODEL_RTL)
+
+# take the logic through the stock flow
+FLOW_RESULTS := build/flow/results/sky130hd/sar_logic/base
+FLOW_INPUTS  := rtl/sar_logic.sv flow/clock_gate.v flow/config.mk flow/constraint.sdc flow/run_flow.sh
+
+flow: build/flow/report.log
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
+	flow/run_flow.sh
+
+build/flow/report.log: $(FLOW_RESULTS)/6_final.odb flow/report.tcl
+	sta -no_init -exit flow/report.tcl > $@.run || { cat $@.run; exit 1; }
+	@mv $@.run $@
+	@tail -3 $@
+
+# supply current of the routed logic on the event sequence
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
 power: build/rtl/logic_power.spice
 
-build/rtl/sar_logic_synth.v: rtl/sar_logic.sv scripts/synth_logic.tcl
-	@mkdir -p build/rtl
-	LIBERTY=$(LIBERTY) LOGIC_NETLIST=$@ yosys -q -l build/rtl/synth.log -c scripts/synth_logic.tcl
+build/flow/sar_logic.vcd: $(FLOW_RESULTS)/6_final.odb flow/power_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/flow/power_tb.vvp \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v flow/power_tb.sv
+	vvp -n build/flow/power_tb.vvp +vcd=$@ > build/flow/power_tb.log || { cat build/flow/power_tb.log; rm -f $@; exit 1; }
+	@grep '^power_tb: [0-9]* events' build/flow/power_tb.log
 
-build/rtl/logic_power.spice: build/rtl/sar_logic_synth.v scripts/logic_power.tcl
-	LIBERTY=$(LIBERTY) LOGIC_NETLIST=$< LOGIC_POWER=$@ sta -no_init -exit scripts/logic_power.tcl > build/rtl/power.log
-	@tail -1 build/rtl/power.log
+build/rtl/logic_power.spice: build/flow/sar_logic.vcd flow/power.tcl
+	@mkdir -p build/rtl
+	LOGIC_VCD=$< LOGIC_POWER=$@ sta -no_init -exit flow/power.tcl > build/flow/power.log
+	@tail -1 build/flow/power.log
 
 # draw the comparator's leaf blocks
 LAYOUTS := build/layout/preamp.gds build/layout/latch.gds
@@ -56,12 +85,17 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 # convert the four bench events at typical
 convert: build
 	signoff sim $(CONFIG) convert --corner tt --samples 0 | tee build/convert_tt.log
-	@grep '^event' build/signoff/sylvan_peak.sim.convert/spec/convert/tt/run.log
+	@grep '^event' build/signoff/sylvan_peak.sim.convert/spec/convert/tt/post.log
 
 # test the benches' post scripts
 .PHONY: check-post
 check-post:
 	tclsh tests/post/run.tcl
+
+# run the logic bench and reset test as signoff's logic bench does
+.PHONY: logic
+logic:
+	SIGNOFF_DIR=build/logic tclsh benches/logic/logic.tcl
 
 # run what CI runs
 test: build check-post signoff
@@ -70,13 +104,25 @@ signoff: build
 	signoff run $(CONFIG)
 	signoff run signoff/comparator.toml
 
+# write the datasheet's tables and curves from the last signoff run
+.PHONY: datasheet plots
+datasheet:
+	tclsh scripts/datasheet.tcl
+
+OVERDRIVES := 0.5m,1m,2m,5m,10m,20m
+plots:
+	@mkdir -p build/plots
+	signoff sim signoff/comparator.toml comparator --corner ss_cold \
+	  --at overdrive=$(OVERDRIVES) --out build/plots/latch | tee build/plots/latch.log
+	tclsh scripts/plots.tcl
+
 clean:
 	rm -rf netlist build
 
 # design-review runs outside CI: a pulse during a conversion, an over-range
 # pulse, a flag still high at re-arm, a clock edge just before the 0.5 V
 # trigger, the clock phase over one period at ss_cold and ff_hot, the p-well
-# junction models and the holder offset cases
+# junction models, the holder offset cases and the routed logic's delays
 REVIEW := benches/review/review.toml
 review: build
 	@mkdir -p build/review
@@ -92,6 +138,7 @@ review: build
 	signoff sim $(REVIEW) pwell_diode --corner tt --samples 0 | tee build/review/pwell_diode.log
 	signoff sim $(REVIEW) holder_offset --corner tt --samples 10 | tee build/review/holder_offset.log
 	signoff sim $(REVIEW) holder_offset_case --corner tt --samples 0 | tee build/review/holder_offset_case.log
+	signoff sim $(REVIEW) logic_delay --corner ss_hot --samples 0 | tee build/review/logic_delay.log
 
 # short block benches at the crossings of process, supply, temperature and
 # passives that the specification allows, outside CI

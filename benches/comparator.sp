@@ -7,17 +7,24 @@ vsup vdd 0 {vdd}
 xbias vdd 0 ib_holder ib_peak ib_trig ib bias
 
 * common-mode reference behind its divider impedance
-vref vcmsrc 0 0.4
+.param vcm_level = 0.4
+vref vcmsrc 0 {vcm_level}
 rcm vcmsrc vcm 4k
 ccm vcm 0 10p
 
-* array top plate, one trial a clock period: 0.2 V, vcm + 1 mV, 0.7 V, vcm - 1 mV
-vdac dac 0 pwl(0 0.2 16.667n 0.2 16.767n 0.401 33.333n 0.401 33.433n 0.7 50n 0.7 50.1n 0.399)
+* array top plate, one trial a clock period: 0.2 V, vcm + overdrive, 0.7 V, vcm - overdrive
+.param overdrive = 1m
+.param period = 16.667n
+.param step = 0.1n
+vdac dac 0 pwl(0 0.2 {period} 0.2 {period + step} {vcm_level + overdrive}
++ {2 * period} {vcm_level + overdrive} {2 * period + step} 0.7
++ {3 * period} 0.7 {3 * period + step} {vcm_level - overdrive})
 rdac dac top 100
 cdac top 0 8p
 
 * latch clock high in the second half of each period
-vclk clksrc 0 pulse(0 {vdd} 8.333n 100p 100p 8.233n 16.667n)
+.param edge = 100p
+vclk clksrc 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
 rclk clksrc clk 200
 
 xcmp top vcm clk outp outn ib vdd 0 comparator
@@ -26,35 +33,31 @@ xcmp top vcm clk outp outn ib vdd 0 comparator
 cloadp outp 0 5f
 cloadn outn 0 5f
 
+* trials: strobe and read times, and the output that must win
+.csparam supply = {vdd}
+.csparam strobe1 = {period / 2}
+.csparam strobe2 = {1.5 * period}
+.csparam strobe3 = {2.5 * period}
+.csparam strobe4 = {3.5 * period}
+.csparam read1 = {period - 0.5n}
+.csparam read2 = {2 * period - 0.5n}
+.csparam read3 = {3 * period - 0.5n}
+.csparam read4 = {4 * period - 0.5n}
+.save v(clk) v(outp) v(outn)
+.tran 5p {4 * period}
+
 .control
-set num_threads=1
-save v(vdd) v(clk) v(outp) v(outn)
-tran 5p 66n
-let vh = v(vdd)[0]/2
+run
 
-* check the large-signal trials
-meas tran outn_rail_low find v(outn) at=16n
-meas tran outp_rail_high find v(outp) at=49.5n
-
-* time the 1 mV trials from the latch clock edge
-meas tran delay_up trig v(clk) val=$&vh rise=2 targ v(outp) val=$&vh rise=1 td=20n
-meas tran delay_down trig v(clk) val=$&vh rise=4 targ v(outn) val=$&vh rise=1 td=53n
-meas tran outp_up find v(outp) at=33n
-meas tran outn_up find v(outn) at=33n
-meas tran outp_down find v(outp) at=66n
-meas tran outn_down find v(outn) at=66n
-
-* fail a wrong sign with a huge figure
-let decision_up = delay_up*1e9
-let decision_down = delay_down*1e9
-if (outp_up < vh) or (outn_up > vh) or (outn_rail_low < vh)
-  let decision_up = 1e6
-end
-if (outn_down < vh) or (outp_down > vh) or (outp_rail_high < vh)
-  let decision_down = 1e6
-end
-echo "decision_ns = $&decision_up"
-echo "decision_ns = $&decision_down"
+* write the trial table and waveforms for benches/post/comparator.tcl
+echo "supply $&supply" > comparator_trials.txt
+echo "trial $&strobe1 $&read1 0 0" >> comparator_trials.txt
+echo "trial $&strobe2 $&read2 1 1" >> comparator_trials.txt
+echo "trial $&strobe3 $&read3 1 0" >> comparator_trials.txt
+echo "trial $&strobe4 $&read4 0 1" >> comparator_trials.txt
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_waveforms.txt v(clk) v(outp) v(outn)
 .endc
 
 .end

@@ -18,8 +18,8 @@ vtop top_dc 0 0.45
 
 * drive the code inputs behind 100 Ohm
 * Each code edge comes 1.5 ns after its 60 MHz clock edge (10 ns + k x 16.667 ns), the logic's clock-to-code budget, and settling counts from the clock edge.
-.param tclk=16.667n tlog=1.5n tr=100p
-.param e1='10n+tlog' e2='e1+tclk' e3='e2+tclk' e4='e3+tclk' e5='e4+tclk'
+.param tfirst=10n tclk=16.667n tlog=1.5n tr=100p
+.param e1='tfirst+tlog' e2='e1+tclk' e3='e2+tclk' e4='e3+tclk' e5='e4+tclk'
 vd9 s9 0 pwl(0 0 'e1' 0 'e1+tr' {vdd})
 vd8 s8 0 pwl(0 {vdd} 'e1' {vdd} 'e1+tr' 0)
 vd7 s7 0 pwl(0 {vdd} 'e2' {vdd} 'e2+tr' 0 'e3' 0 'e3+tr' {vdd})
@@ -41,102 +41,30 @@ rd2 s2 dac2 100
 rd1 s1 dac1 100
 rd0 s0 dac0 100
 
+* steps and charge window for the post script
+* The supply charge is integrated from the first clock edge to charge_end.
+.param steps=5 charge_end=93n
+.csparam first_clock = {tfirst}
+.csparam clock_period = {tclk}
+.csparam code_delay = {tlog}
+.csparam code_edge = {tr}
+.csparam steps = {steps}
+.csparam charge_end = {charge_end}
 .save v(top) v(vref) v(vcm) v(vtrig) i(vrefsrc) i(vsup) v(xdac.b9) v(xdac.b8)
 .tran 10p 95n
 
 .control
 set num_threads=1
 run
-let failed = 0
-let lsb = 0.8/1024
-let tolerance = lsb/4
-let tclk = 16.667e-9
-let worst = 0
 
-* measure each step against its value before the next edge
-let k = 1
-while k <= 5
-  let tedge = 10e-9 + (k - 1)*tclk
-  let tend = tedge + tclk - 0.2e-9
-  let tbefore = tedge - 0.2e-9
-  meas tran vstart find v(top) at=$&tbefore
-  meas tran vfinal find v(top) at=$&tend
-  let vhigh = vfinal + tolerance
-  let vlow = vfinal - tolerance
-  let thigh = 0
-  let tlow = 0
-  meas tran thigh when v(top)=$&vhigh cross=last from=$&tedge to=$&tend
-  meas tran tlow when v(top)=$&vlow cross=last from=$&tedge to=$&tend
-  if thigh = 0 & tlow = 0
-    echo "step $&k: top plate never crossed the settling band"
-    let failed = 1
-  end
-  let tlast = thigh
-  if tlow > thigh
-    let tlast = tlow
-  end
-  let settle = (tlast - tedge)*1e9
-  let step_lsb = (vfinal - vstart)/lsb
-  echo "step $&k: moved $&step_lsb LSB, settled in $&settle ns"
-  if settle > worst
-    let worst = settle
-  end
-  let k = k + 1
-end
-
-* check the major carry
-meas tran vcarry0 find v(top) at=9.8e-9
-meas tran vcarry1 find v(top) at=26.4e-9
-let carry_lsb = (vcarry1 - vcarry0)/lsb
-if carry_lsb < 240 | carry_lsb > 260
-  echo "major carry moved the top plate $&carry_lsb LSB, expected about 256"
-  let failed = 1
-end
-
-* time the drivers on the major carry
-* The delay runs from the code edge's midpoint to the bottom plate's midpoint, 0.4 V.
-let tcode = 10e-9 + 1.5e-9 + 50e-12
-let tlimit = tcode + 5e-9
-let trise = 0
-let tfall = 0
-meas tran trise when v(xdac.b9)=0.4 rise=1 from=$&tcode to=$&tlimit
-meas tran tfall when v(xdac.b8)=0.4 fall=1 from=$&tcode to=$&tlimit
-if trise = 0 | tfall = 0
-  echo "major carry: a bottom plate did not switch"
-  let failed = 1
-end
-let delay_rise = (trise - tcode)*1e9
-let delay_fall = (tfall - tcode)*1e9
-echo "major carry: b9 rose in $&delay_rise ns, b8 fell in $&delay_fall ns"
-
-* measure reference droop and levels
-meas tran vref0 find v(vref) at=9.8e-9
-meas tran vrefmin min v(vref) from=10e-9 to=95e-9
-meas tran vcm0 find v(vcm) at=9.8e-9
-meas tran vtrig0 find v(vtrig) at=9.8e-9
-meas tran iref0 find i(vrefsrc) at=9.8e-9
-let iref_ua = -iref0*1e6
-* estimate driver current
-* The supply charge of these five steps is doubled for a ten-step conversion at 2 MS/s.
-meas tran qdrivers integ i(vsup) from=10e-9 to=93e-9
-let driver_ua = -qdrivers*2*2e6*1e6
-meas tran topmin min v(top)
-meas tran topmax max v(top)
-let droop = (vref0 - vrefmin)*1e3
-
-* report
-if failed = 1
-  let worst = 999
-end
-echo "settle_ns = $&worst"
-echo "vref_droop_mv = $&droop"
-echo "driver_delay_ns = $&delay_rise"
-echo "driver_delay_ns = $&delay_fall"
-echo "vcm_v = $&vcm0"
-echo "vtrig_v = $&vtrig0"
-echo "reference_current_ua = $&iref_ua"
-echo "driver_current_ua = $&driver_ua"
-echo "top_plate_min_v = $&topmin"
-echo "top_plate_max_v = $&topmax"
+* write the edges and waveforms for benches/post/dac_settle.tcl
+echo "clock $&first_clock $&clock_period" > dac_settle_edges.txt
+echo "code $&code_delay $&code_edge" >> dac_settle_edges.txt
+echo "steps $&steps" >> dac_settle_edges.txt
+echo "charge_end $&charge_end" >> dac_settle_edges.txt
+set wr_singlescale
+set wr_vecnames
+wrdata dac_settle_waveforms.txt v(top) v(vref) v(vcm) v(vtrig) i(vrefsrc) i(vsup)
++ v(xdac.b9) v(xdac.b8)
 .endc
 .end

@@ -34,39 +34,31 @@ cinject fb inject 1
 vinject inject 0 dc 0 ac 1
 iload hold 0 dc 10u
 
+* sweep
+.param fstart = 10
+.param fstop = 1g
+.csparam fstart = {fstart}
+.csparam fstop = {fstop}
+
 .control
 set num_threads=1
 save v(hold) v(fb)
-let failed = 0
-foreach current 10u 300u
+set wr_singlescale
+set wr_vecnames
+
+* write the loop gain at each pass device current for benches/post/stability.tcl
+echo "sweep $&fstart $&fstop" > stability_runs.txt
+let run = 0
+foreach current 10e-6 300e-6
   alter iload dc = $current
-  ac dec 40 10 1g
+  ac dec 40 $&fstart $&fstop
+  let run = run + 1
   let loop = -v(hold)/v(fb)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  let ugf = -1
-  let phase_at_ugf = -1000
-  let gain_low = -1000
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
-  meas ac gain_low find loop_db at=10
-  if ugf < 0
-    let failed = 1
-  end
-  if phase_at_ugf < -900
-    let failed = 1
-  end
-  let pm = 180 + phase_at_ugf
-  let ugf_mhz = ugf/1e6
-  echo "pass device at $current"
-  echo "dc_gain_db = $&gain_low"
-  echo "unity_gain_mhz = $&ugf_mhz"
-  echo "phase_margin_deg = $&pm"
+  echo "run $&run $current" >> stability_runs.txt
+  wrdata stability_{$&run}.txt loop_db loop_phase
   destroy all
-end
-if failed > 0
-  echo "phase_margin_deg = -999"
-  echo "stability: a measurement failed"
 end
 .endc
 .end

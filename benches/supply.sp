@@ -3,8 +3,9 @@
 .include spice/sylvan_peak.spice
 
 * The logic runs in d_cosim and draws nothing here. Its share is OpenSTA's
-* report_power on the synthesised netlist at 60 MHz with default input
-* activity, written by make; the routed flow's figure will replace it.
+* report_power on the routed netlist at tt with its parasitics, with the
+* activity of a gate-level run of one 0.5 V event every 500 ns at 60 MHz
+* (flow/power_tb.sv and flow/power.tcl, run by make power).
 .include build/rtl/logic_power.spice
 
 .include benches/stimuli.spice

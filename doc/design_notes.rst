@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The first part describes how the converter's timing-critical blocks work now.
+The first part describes how the converter's timing-critical blocks, the logic's clocks and the model of the chain work now.
 The notes below it record each design failure met while building the
 converter, with its cause and its fix. Figures name the bench and corner and
 come from schematic simulation unless stated otherwise.
@@ -93,6 +93,115 @@ The stop is the logic's park, which for a pulse follows the flag by about
 anode couples into hold. The 0.1 V pulse shows no such drop, because its hold
 no longer moves from the flag on.
 
+How the logic is clocked
+------------------------
+
+Only the synchronisers of trig and of the stop, and the latch strobe, run on
+the free 60 MHz clock. The sequencer (state, armed, searching, forced, the
+wait counter, the strobe enable, ready, busy and the timed stop) and the
+search register (trial, search and code) each run on a clock gated by the
+kit's ``sky130_fd_sc_hd__dlclkp_1``. ``rtl/clock_gate.sv`` is its
+behavioural view for Icarus, a latch transparent while the clock is low and an
+AND gate, and ``flow/clock_gate.v`` places the cell itself in the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gated clock
+     - Registers
+     - Enabled while
+   * - sequence_clk
+     - sequencer
+     - ``state != IDLE``, or not yet armed, or the synchronised trigger or ``force_start`` is high
+   * - search_clk
+     - trial, search, code
+     - ``state == CONVERT``, or ``state == HOLD`` with the synchronised stop high
+
+Each enable is true on every edge at which one of its registers would change
+on the free clock, so the gated logic steps exactly as before. An Icarus run
+that drove the ungated and the gated logic side by side through 1118
+conversions (pulses, forced events, a pulse during a conversion, flag
+timeouts, resets in every state and 3000 random events) found no output that
+differed in any cycle. The converter's four bench events read the same codes
+and ready times (``convert``, tt).
+
+How the model works
+-------------------
+
+``model/sylvan_peak_model.sv`` is a real-number model of the chain around the
+project's own ``rtl/sar_logic.sv``. It is event-driven in Icarus with a
+50 ps step for the input and the holder.
+
+Holder
+   While released, the holder raises the top plate towards vin plus its
+   pedestal with a first-order lag, and never lowers it. A flat input (the
+   forced event) has its own pedestal, and a pulse's pedestal is a quadratic
+   in the input's rise since the switch opened.
+
+Array
+   Each of the 1024 units has its own value. With the switch open, a
+   bottom-plate step dV on group k moves the top plate by C_k dV / C_total,
+   where C_total holds every unit and the top plate's fixed capacitance.
+
+Comparators
+   The trigger fires at 5/16 vref, and the peak flag is raised when the top
+   plate is a threshold above vin. The latch decides on latch_clk's rising
+   edge on the top plate less vcm plus its offset, and an input noise can be
+   added. The noise is an estimate from a ``.noise`` run of the preamp.
+
+The model bench (``benches/model/model.tcl``, bench ``model``) takes every
+parameter from block runs at the corner that signoff sets, through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - unit capacitances
+     - ``benches/model/array.sp``, the array's operating point and ngspice's ``show c``
+   * - fixed top-plate capacitance
+     - ``benches/model/top_plate.sp``, an AC run of every block on the top plate in the conversion state
+   * - comparator offset, noise
+     - ``benches/model/comparator.sp``, a DC sweep and a ``.noise`` run of the preamp at vcm
+   * - holder lag, peak threshold, pedestals
+     - ``benches/model/holder.sp``, the whole converter on 0.15, 0.25 and 0.45 V pulses and a forced event
+
+The lag is the top plate's delay behind the largest pulse at half its rise,
+and the threshold is the top plate less vin at the flag. The pedestals are
+fitted through the model itself: the model runs the holder run's events with
+no pedestal, and each event's pedestal is what the transistors held above it.
+The bench then runs the ``convert`` deck on the transistors and the model on
+the same event table, and prints the difference of each code. The fitting
+pulses lie between the convert bench's amplitudes, so the model is judged on
+pulses that it was not fitted on. The comparator noise is left out there,
+because ngspice's devices make no noise in a transient.
+
+Conversion at 4 MS/s
+   The stretch row runs the model with 25 ns shaping and events every
+   250 ns (0.3, 0.5 and 0.1 V) and a forced event 350 ns after the last,
+   with the comparator noise estimate. The forced event needs its own
+   350 ns, because its fixed wait of five cycles makes it 19 cycles
+   (317 ns) long. A pulse event takes 241 ns from its start to the code at
+   tt, so the next trigger comes just after re-arm. The row is missed at
+   ss_cold (-16 LSB on the 0.3 V pulse) and ff_hot (+6 LSB). At ss_cold the
+   holder's 11.8 ns lag loses the faster peak. The model with the ss_cold
+   parameters and the lag set by hand to 8 ns gives +3 and -2 LSB, so the
+   transistors would need a holder about 1.5 times faster at ss_cold. At
+   ff_hot the comparator noise estimate of 1.1 mV rms (the preamp gains
+   only 0.65 there) moves the zero code, and with no noise the errors are
+   +2.6 and +3.2 LSB. A forced event inside the 250 ns period would also
+   need a shorter wait or a faster clock.
+
+The ``dnl`` bench reads the units of one mismatch sample from the same array
+run and runs a code-density test on the model with the holder bypassed (the
+top plate takes the ramp's value as the holder stops), 16 conversions per LSB
+from below zero to above full scale. The kit draws each unit's mismatch with a
+sigma of 0.47 % over the square root of its area in um² (SKY130 continuous
+device models, global mismatch parameters, "MIM capacitor Ca CBCM data"). The
+drawn unit of 1.85 x 1.85 um, 2.0 x 2.0 um with the kit's edge growth, gives
+0.24 % for each unit and about 0.075 LSB sigma of DNL at the MSB transition.
+
 Logic
 -----
 
@@ -103,12 +212,20 @@ Logic
 
 Logic supply current is above its budget
    OpenSTA's ``report_power`` on the synthesised logic at 60 MHz with the
-   default input activity gives 151 uA at 1.8 V (``make power``), against
-   40 uA in the plan. About 70 % is clock-pin power of the flops, which see
-   every clock edge even while the converter waits. The total still fits the
-   specification's 500 uA (see the supply bench). Gating the clock of the
-   search register outside a conversion is the intended fix, once the routed
-   flow gives a figure to judge it by.
+   default input activity gave 151 uA at 1.8 V, against 40 uA in the plan.
+   About 70 % was clock-pin power of the flops, which saw every clock edge
+   even while the converter waits. The sequencer and the search register are
+   now clock-gated (see above), and the figure comes from the routed design
+   with the switching activity of 20 events at 2 MS/s (``make power``):
+   90.3 uA, of which about 85 uW is the clock network. The same flow on the
+   ungated logic gives 104.8 uA. The saving is small for two reasons. At
+   2 MS/s an event keeps the sequencer clocked 57 % of the time and the search
+   register 37 %. The clock-tree builder also balances the two gated branches
+   with delay buffers on the free clock, which toggle at the full rate. With
+   the flow's default buffer list the tree used 24 clkbuf_16 cells and the
+   logic drew 192 uA, so the tree is built from clkbuf_1 and clkbuf_2 only.
+   The figure stays above the budget and is listed in ``signoff/pending``.
+   The total meets the specification's 500 uA (supply bench).
 
 Holder offset of either sign
    The pass device can only raise the top plate. With a negative holder
@@ -551,3 +668,64 @@ Balanced preamp outputs at ff_hot
    ff_hot    0.44            0.45
    ff_cold   0.90            0.91
    ========  ==============  ===============
+
+Model of the chain
+------------------
+
+Forced pedestal read on the switch's kick
+   The first model bench took the forced event's pedestal as hold less the
+   highest input since the switch opened, as for a pulse. The switch's
+   opening kicks vin up by about 5 mV for a nanosecond, so the flat pedestal
+   read -6.8 mV instead of -1.3 mV, and the model's zero code was 245 against
+   the transistors' 251 (tt). A flat input is now read at the stop.
+
+Comparator noise from the input-referred density
+   ngspice's input-referred noise density grows without bound above the
+   preamp's pole, so its integral (inoise_total) gave 35 mV rms. The output
+   total is ngspice's rms value, not its square, and taking its square root
+   as well gave 6.2 mV. The estimate is now the output total divided by the
+   preamp's low-frequency gain: 0.24 mV rms at tt. At ff_hot the same run
+   gives 1.1 mV, because the preamp gains only 0.65 there (see the preamp
+   notes above), so the model's fast-rate figure at ff_hot carries about
+   1.5 LSB rms of estimated noise.
+
+Model holder and model_agreement
+   The row allows 2 LSB between the model's and the transistors' codes. Four
+   holder models were tried, each with its figures from the ``model`` bench.
+
+   1. The top plate follows the maximum of vin one delay earlier, plus a
+      pedestal linear in the rise, fitted on 0.2 and 0.4 V pulses: 1, 2, 1
+      and 3 LSB at tt for the 0.3, 0.5, forced and 0.1 V events. The 0.1 V
+      pulse holds 1.4 mV below its peak on the transistors, while the fit
+      through the larger pulses predicts 0.2 mV above.
+   2. A first-order lag towards vin plus the pedestal, with the pedestals
+      fitted through the model on the same pulses: 2, 2, 1 and 3 LSB at tt.
+   3. The same, fitted on 0.15 and 0.4 V pulses: 2, 2, 1 and 2 LSB at tt but
+      1, 3, 0 and 2 LSB at ss_hot, where the linear pedestal overshoots the
+      0.5 V pulse.
+   4. The same with a quadratic pedestal through 0.15, 0.25 and 0.45 V
+      pulses: at most 2 LSB at every corner (2 at tt, ss_hot and ss_cold, 1 at
+      ff_hot and ff_cold), which meets the row with no margin.
+
+   The model reads 1 to 2 LSB high on most pulses. About half of that is the
+   holder: at tt the transistors hold the 0.3 V pulse 0.8 mV below the model,
+   because the top plate falls by about 3 mV as the holder parks and creeps
+   back by only 1 mV before the restore. The rest lies in the conversion,
+   which the model takes as ideal charge sharing with an ideal reference.
+
+Model testbench without a reset edge
+   In the first model testbench ``rst_n`` was 0 from its declaration, which
+   makes no event, so the window flop's asynchronous clear never acted and
+   ``track`` stayed unknown until the first trigger. The testbenches now
+   drive ``rst_n`` low by an assignment at time zero, as a power-on reset
+   does. The logic's reset test (``logic`` bench) checks every output for
+   unknowns in this way.
+
+Measurement arithmetic moved to Tcl
+   The decks' ``.control`` blocks passed measured times to later commands
+   through ``$&``, which keeps six digits (about 10 ps at 2 us), and
+   ngspice's ``meas integ`` uses Simpson's rule. The Tcl scripts interpolate
+   the saved samples and integrate by trapezoids. The locked figures are
+   unchanged at tt, while some unjudged figures moved in their last digits,
+   for example the driver current of ``dac_settle`` by 0.1 % and the
+   peak comparator's hold charge by 0.3 %.

@@ -190,8 +190,10 @@ findings changed the holder, the logic and the holder benches.
        clear at the search and on rst_n, and the search started from the
        synchronised stop.
      - ``make review``: ``rearm`` and ``convert`` with a clock edge just
-       before the 0.5 V trigger (below). The logic's reset test and
-       self-checking bench are not built yet (``signoff/pending``).
+       before the 0.5 V trigger (below). The ``logic`` bench in CI: a flag
+       already high as the window opens, a flag 3 ns after the opening, a
+       flag held high through re-arm and a flag that bounces four times
+       across a clock edge, on the model (row logic_bench).
    * - R3-6
      - moderate
      - The kit's pw2dn model divides its series resistance by an area in
@@ -208,6 +210,78 @@ findings changed the holder, the logic and the holder benches.
      - A limit of the design, stated in the README: any peak above full
        scale less the lowered group reads 991.
      - ``make review``: ``over_range`` (below).
+
+Review of the clock-gated logic
+-------------------------------
+
+Clock gating of the sequencer and the search register changed the logic's
+structure, so it was reviewed in the same way by a reviewer who had only the
+specification, the plan and the change. The reviewer also drove the gated
+logic and an ungated copy side by side in Icarus for 120,000 cycles (about
+6,100 events, random trigger, flag, force and reset times) and found no
+output that differed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - Any trial at the slow corner. The plan gives the logic 1.5 ns from
+       the rising edge to the new DAC code, but the constraints only asked
+       for a fifth of the period at every output, so no check saw the gate's
+       added insertion delay. Routed, the code reaches ``dac[9]`` 2.96 ns
+       after the edge at the slow Liberty corner (ss, 1.60 V, 100 C). The
+       gated clock tree takes 1.39 ns of this and the set flop's
+       clock-to-output delay 1.29 ns.
+     - The constraints now hold ``dac[*]`` to 1.5 ns after the rising edge,
+       and the routed logic misses it by 1.71 ns. Larger clock buffers give
+       -1.52 ns and the search register on the free clock -1.35 ns. The
+       strobe leaves the logic 2.4 ns after the falling edge through the same
+       tree, so the array still gets 7.8 ns to settle, against the plan's
+       6.5 ns. A check of the code against the strobe would replace the fixed
+       1.5 ns and is not set up.
+     - ``flow`` (row flow_setup_slack, pending). ``make review``:
+       ``logic_delay`` at ss_hot (below).
+   * - G2
+     - medium
+     - The trigger opens the switch and lowers b5 through the window flop
+       without the clock, within 2 ns of the crossing in the plan, and the
+       constraints declared ``trig`` a false path, so this path was never
+       timed.
+     - ``trig`` is a clock of its own in the constraints, and ``track`` and
+       ``dac[5]`` must follow it within 2 ns. The routed logic meets it
+       with 0.31 ns to spare at the slow Liberty corner. The flag's path to
+       ``park`` has no budget in the plan and stays untimed (1.9 ns at the
+       slow corner).
+     - ``flow`` (row flow_setup_slack)
+   * - G3
+     - low
+     - ``force`` enters the sequencer gate's enable. A ``force`` that is
+       not launched from ``clk`` could change inside the gate's setup
+       window and cut a runt pulse on the gated clock.
+     - The datasheet states that ``force`` and the release of ``rst_n``
+       must be launched from ``clk``, as the constraints assume.
+     - ``doc/datasheet.rst``
+   * - G4
+     - low
+     - A ``force`` that is high only on the edge that re-arms the logic, or
+       only while ``busy`` is high, starts nothing. The ungated logic did the
+       same.
+     - The datasheet states that ``force`` must be held until ``busy``
+       rises.
+     - ``doc/datasheet.rst``
+   * - G5
+     - low
+     - The plan's description of sar_logic does not show the gates.
+     - ``doc/design_notes.rst`` describes both gated clocks and their
+       enables.
+     - ``doc/design_notes.rst``
 
 Runs outside CI
 ---------------
@@ -236,6 +310,13 @@ from one such run of the current design.
        codes move by at most 1 LSB with the phase. Code error -5.2 to +1.0
        LSB at ss_cold (the 0.1 V pulse misses the row by 0.2 LSB at three
        phases) and +1.4 to +2.8 LSB at ff_hot.
+   * - G1
+     - ``convert`` at ss_hot with the array code delayed by 2.9 ns and the
+       strobe by 2.4 ns in a copy of the converter's top level, the routed
+       logic's delays at the slow Liberty corner (``logic_delay``)
+     - Codes 640, 898, 253 and 377, all four events in time. ``convert`` at
+       ss_hot in ``signoff run``, with the extracted comparator and no
+       delays, reads the same codes.
    * - DR9, R3-7
      - 0.6 V pulse (0.8 V peak, above full scale) then a 0.1 V pulse, tt
        (``over_range``)

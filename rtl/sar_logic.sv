@@ -44,6 +44,10 @@ module sar_logic #(
   logic [BITS-1:0] kept;
   logic            strobe_enable;
   logic            lowered;
+  logic            sequence_enable;
+  logic            sequence_clk;
+  logic            search_enable;
+  logic            search_clk;
 
   // Open the window on trig's leading edge in idle tracking. It closes as the
   // search starts, so a level still high at re-arm opens nothing.
@@ -65,7 +69,7 @@ module sar_logic #(
   end
 
   // Stop a forced event once settled, or a pulse whose flag never comes
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge sequence_clk or negedge rst_n) begin
     if (!rst_n)         timed_stop <= 1'b0;
     else if (searching) timed_stop <= 1'b0;
     else if (state == HOLD && (forced ? wait_count == FORCE_DELAY - 1
@@ -93,18 +97,34 @@ module sar_logic #(
 
   assign kept = decision ? search : search & ~trial;
 
-  // Sequencer and search register
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Gate the sequencer and the search register
+  // Only the synchronisers run on the free clock between events. Each enable
+  // is true on every edge at which its registers could change, so the gated
+  // logic steps exactly as it would on the free clock.
+  assign sequence_enable = state != IDLE || !armed || trig_sync[1] || force_start;
+  assign search_enable   = state == CONVERT || (state == HOLD && stop_sync[1]);
+
+  clock_gate sequence_gate (
+    .clk       (clk),
+    .enable    (sequence_enable),
+    .gated_clk (sequence_clk)
+  );
+
+  clock_gate search_gate (
+    .clk       (clk),
+    .enable    (search_enable),
+    .gated_clk (search_clk)
+  );
+
+  // Sequencer
+  always_ff @(posedge sequence_clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       armed         <= 1'b0;
       searching     <= 1'b0;
       forced        <= 1'b0;
       wait_count    <= '0;
-      trial         <= '0;
-      search        <= TRACK_CODE;
       strobe_enable <= 1'b0;
-      code          <= '0;
       ready         <= 1'b0;
       busy          <= 1'b0;
     end else begin
@@ -126,20 +146,15 @@ module sar_logic #(
           if (stop_sync[1]) begin
             state         <= CONVERT;
             searching     <= 1'b1;
-            trial         <= TRACK_CODE;
             strobe_enable <= 1'b1;
           end
         end
 
         CONVERT: begin
-          search <= kept | (trial >> 1);
-          trial  <= trial >> 1;
           if (trial[0]) begin
             state         <= IDLE;
             searching     <= 1'b0;
             strobe_enable <= 1'b0;
-            code          <= offset_removed(kept);
-            search        <= TRACK_CODE;
             ready         <= 1'b1;
             busy          <= 1'b0;
           end
@@ -147,6 +162,24 @@ module sar_logic #(
 
         default: state <= IDLE;
       endcase
+    end
+  end
+
+  // Search register
+  always_ff @(posedge search_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trial  <= '0;
+      search <= TRACK_CODE;
+      code   <= '0;
+    end else if (state == HOLD) begin
+      trial <= TRACK_CODE;
+    end else if (state == CONVERT) begin
+      search <= kept | (trial >> 1);
+      trial  <= trial >> 1;
+      if (trial[0]) begin
+        code   <= offset_removed(kept);
+        search <= TRACK_CODE;
+      end
     end
   end
 

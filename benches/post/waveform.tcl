@@ -16,8 +16,9 @@ namespace eval waveform {
 # Read a wrdata file
 # Returns a dict from column name to a list of values. The file must have been
 # written with wr_singlescale and wr_vecnames, so its first line names the
-# columns and time appears once. Comment lines (#) may stand above the header.
-proc waveform::read_data {path wanted} {
+# columns and the scale (time, or frequency for an AC run) appears once.
+# Comment lines (#) may stand above the header.
+proc waveform::read_data {path wanted {scale time}} {
     if {![file exists $path]} {
         error "no data file $path"
     }
@@ -47,8 +48,8 @@ proc waveform::read_data {path wanted} {
     }
 
     # read the rows
-    if {"time" ni $wanted} {
-        error "the time column must be read"
+    if {$scale ni $wanted} {
+        error "the $scale column must be read"
     }
     set previous -Inf
     set data [dict create]
@@ -70,19 +71,68 @@ proc waveform::read_data {path wanted} {
                 error "data file $path, line $number: '$field' is not a number"
             }
         }
-        set time [lindex $fields [dict get $positions time]]
+        set time [lindex $fields [dict get $positions $scale]]
         if {$time < $previous} {
-            error "data file $path, line $number: time goes back"
+            error "data file $path, line $number: $scale goes back"
         }
         set previous $time
         foreach name $wanted {
             dict lappend data $name [lindex $fields [dict get $positions $name]]
         }
     }
-    if {[llength [dict get $data time]] < 2} {
+    if {[llength [dict get $data $scale]] < 2} {
         error "data file $path holds fewer than two rows"
     }
     return $data
+}
+
+# Read a results file that a deck echoed
+# Each line holds a name and one or more numbers. Returns a list of rows, each
+# the name followed by its numbers, in file order. Comment lines (#) and blank
+# lines are skipped.
+proc waveform::read_rows {path} {
+    if {![file exists $path]} {
+        error "no results file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[llength $fields] < 2} {
+            error "results file $path, line $number: '[string trim $line]' holds no value"
+        }
+        foreach field [lrange $fields 1 end] {
+            if {![regexp $waveform::number $field]} {
+                error "results file $path, line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "results file $path is empty"
+    }
+    return $rows
+}
+
+# Values of the rows with one name, each a list of its numbers
+proc waveform::rows_named {rows name path count} {
+    set found {}
+    foreach row $rows {
+        if {[lindex $row 0] eq $name} {
+            if {[llength $row] != $count + 1} {
+                error "results file $path: '$name' takes $count values, not [expr {[llength $row] - 1}]"
+            }
+            lappend found [lrange $row 1 end]
+        }
+    }
+    return $found
 }
 
 # Index of the last sample at or before a time
@@ -125,10 +175,11 @@ proc waveform::value_at {times values time} {
 }
 
 # Times at which a signal crosses a threshold
-# Direction is rise or fall. Only crossings after from and up to to count.
+# Direction is rise, fall or cross (either). Only crossings after from and up
+# to to count.
 proc waveform::crossings {times values threshold direction {from -Inf} {to Inf}} {
-    if {$direction ni {rise fall}} {
-        error "crossing direction must be rise or fall, not $direction"
+    if {$direction ni {rise fall cross}} {
+        error "crossing direction must be rise, fall or cross, not $direction"
     }
     set found {}
     set start [expr {max([index_before $times $from], 0)}]
@@ -140,10 +191,12 @@ proc waveform::crossings {times values threshold direction {from -Inf} {to Inf}}
         }
         set value0 [lindex $values $index-1]
         set value1 [lindex $values $index]
-        if {$direction eq "rise"} {
-            set crossed [expr {$value0 < $threshold && $value1 >= $threshold}]
-        } else {
-            set crossed [expr {$value0 > $threshold && $value1 <= $threshold}]
+        set rising [expr {$value0 < $threshold && $value1 >= $threshold}]
+        set falling [expr {$value0 > $threshold && $value1 <= $threshold}]
+        switch $direction {
+            rise {set crossed $rising}
+            fall {set crossed $falling}
+            cross {set crossed [expr {$rising || $falling}]}
         }
         if {!$crossed} {
             continue
@@ -165,6 +218,33 @@ proc waveform::first_crossing {times values threshold direction {from -Inf} {to 
     return ""
 }
 
+# Last crossing, or an empty string
+proc waveform::last_crossing {times values threshold direction {from -Inf} {to Inf}} {
+    return [lindex [crossings $times $values $threshold $direction $from $to] end]
+}
+
+# Integral over a window by the trapezoidal rule, ends interpolated
+proc waveform::integral {times values from to} {
+    if {$to <= $from} {
+        error "integration window from [format %.4g $from] s to [format %.4g $to] s is empty"
+    }
+    set previous_time $from
+    set previous_value [value_at $times $values $from]
+    set sum 0.0
+    set index [expr {[index_before $times $from] + 1}]
+    set count [llength $times]
+    while {$index < $count && [lindex $times $index] < $to} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        set sum [expr {$sum + ($value + $previous_value) * ($time - $previous_time) / 2.0}]
+        set previous_time $time
+        set previous_value $value
+        incr index
+    }
+    set value [value_at $times $values $to]
+    return [expr {$sum + ($value + $previous_value) * ($to - $previous_time) / 2.0}]
+}
+
 # Largest value in a window and its time
 proc waveform::maximum {times values from to} {
     set best [value_at $times $values $from]
@@ -184,6 +264,28 @@ proc waveform::maximum {times values from to} {
         set best_time $to
     }
     return [list $best $best_time]
+}
+
+# Smallest and largest sample in a window, ends included
+# Unlike maximum, this reads the samples alone, as ngspice's meas min and max
+# do, so figures moved out of a deck keep their values.
+proc waveform::sample_extremes {times values from to} {
+    set inside {}
+    set index [expr {max([index_before $times $from], 0)}]
+    set count [llength $times]
+    for {} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        if {$time > $to} {
+            break
+        }
+        if {$time >= $from} {
+            lappend inside [lindex $values $index]
+        }
+    }
+    if {[llength $inside] == 0} {
+        error "no sample from [format %.4g $from] s to [format %.4g $to] s"
+    }
+    return [list [smallest $inside] [largest $inside]]
 }
 
 # Picks over a list of figures

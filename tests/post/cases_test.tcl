@@ -4,9 +4,9 @@ test "cases: committed files match their generator" {
     set folder [scratch cases]
     exec tclsh [file join $cases make_cases.tcl] $folder
     set stale {}
-    foreach path [glob [file join $folder * holder_waveforms.txt]] {
-        set name [file tail [file dirname $path]]
-        set committed [file join $cases $name holder_waveforms.txt]
+    foreach path [glob [file join $folder * *.txt]] {
+        set name [file join [file tail [file dirname $path]] [file tail $path]]
+        set committed [file join $cases $name]
         set channel [open $path]
         set fresh [read $channel]
         close $channel

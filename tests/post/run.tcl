@@ -8,6 +8,12 @@ cd $root
 source [file join $root benches post waveform.tcl]
 source [file join $root benches post peak_hold.tcl]
 source [file join $root benches post peak_flag.tcl]
+source [file join $root benches post convert.tcl]
+source [file join $root benches post dac_settle.tcl]
+source [file join $root benches post startup.tcl]
+source [file join $root benches post stability.tcl]
+source [file join $root benches post peak_comparator_check.tcl]
+source [file join $root benches post comparator.tcl]
 
 set passed 0
 set failed 0

@@ -21,7 +21,7 @@ test "crossings: window and first crossing" {
 }
 
 test "crossings: unknown direction fails" {
-    fails {waveform::crossings {0 1} {0 1} 0.5 up} "*rise or fall*"
+    fails {waveform::crossings {0 1} {0 1} 0.5 up} "*rise, fall or cross*"
 }
 
 test "value_at: interpolates between samples" {
@@ -132,4 +132,64 @@ test "input_peak: an input still rising at the stop" {
     if {!$rising} {
         error "a rising input not marked"
     }
+}
+
+test "crossings: either direction and the last one" {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    near_list [waveform::crossings $times $values 0.5 cross] {0.5 1.5 2.5 3.5}
+    near [waveform::last_crossing $times $values 0.5 cross 0 3] 2.5
+    near [waveform::last_crossing $times $values 0.5 fall] 3.5
+    if {[waveform::last_crossing $times $values 2 cross] ne ""} {
+        error "found a crossing of a level never reached"
+    }
+}
+
+test "sample_extremes: samples only, ends included, in both orders" {
+    set times {0 1 2 3 4}
+    near_list [waveform::sample_extremes $times {5 1 3 2 9} 1 3] {1 3}
+    near_list [waveform::sample_extremes $times {5 3 1 2 9} 1 3] {1 3}
+    near_list [waveform::sample_extremes $times {5 2 3 8 9} 0.5 3.5] {2 8}
+    near_list [waveform::sample_extremes $times {5 8 3 2 9} 0.5 3.5] {2 8}
+    fails {waveform::sample_extremes $times {5 8 3 2 9} 1.2 1.8} "no sample*"
+}
+
+test "integral: trapezoids with interpolated ends" {
+    set times {0 1 2 4}
+    set values {0 2 2 0}
+    near [waveform::integral $times $values 0 4] 5.0
+    near [waveform::integral $times $values 0.5 1.5] 1.75
+    near [waveform::integral $times $values 1 2] 2.0
+    fails {waveform::integral $times $values 2 2} "*is empty*"
+    fails {waveform::integral $times $values 1 5} "*outside the data*"
+}
+
+test "read_rows: names, numbers and broken lines" {
+    set folder [scratch rows]
+    set path [file join $folder rows.txt]
+    set channel [open $path w]
+    puts $channel "# results\nsupply 1.8\n\nevent 4E-07 0.3\nevent 9e-07 0.5"
+    close $channel
+    set rows [waveform::read_rows $path]
+    if {[llength $rows] != 3} {
+        error "read [llength $rows] rows: $rows"
+    }
+    near_list [lindex [waveform::rows_named $rows event $path 2] 0] {4e-7 0.3} 1e-15
+    fails {waveform::rows_named $rows event $path 3} "*'event' takes 3 values, not 2*"
+    foreach {text pattern} {"supply" "*holds no value*" "supply 1.8x" "*'1.8x' is not a number*"
+            "supply nan" "*'nan' is not a number*" "" "*is empty*"} {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        fails {waveform::read_rows $path} $pattern
+    }
+    file delete -force $folder
+    fails {waveform::read_rows $path} "no results file*"
+}
+
+test "read_data: a frequency scale" {
+    set data [waveform::read_data [file join $cases stability stability_1.txt] {frequency loop_db} frequency]
+    near [lindex [dict get $data frequency] 0] 10
+    near [lindex [dict get $data loop_db] 0] 72
+    fails {waveform::read_data [file join $cases stability stability_1.txt] {frequency loop_db}} "*the time column must be read*"
 }

@@ -1,0 +1,31 @@
+# Stability script tests
+
+test "stability: figures of the known case" {
+    lassign [post stability.tcl [file join $cases stability] {}] code output
+    if {$code != 0} {
+        error "exit code $code: $output"
+    }
+    near_list [figures $output dc_gain_db] {72 64} 1e-9
+    near_list [figures $output unity_gain_mhz] {15 40} 1e-9
+    near_list [figures $output phase_margin_deg] {70 50} 1e-9
+}
+
+test "stability: margins of one run" {
+    set data [waveform::read_data [file join $cases stability stability_2.txt] $stability::columns frequency]
+    set margins [stability::margins $data]
+    near [dict get $margins unity_gain_mhz] 40 1e-9
+    near [dict get $margins phase_margin_deg] 50 1e-9
+}
+
+test "stability: a loop that never falls through 0 dB fails" {
+    refuses stability.tcl [file join $cases stability_no_unity] {} "pass device at 300 uA: the loop gain never falls through 0 dB"
+}
+
+test "stability: missing, truncated and broken runs fail" {
+    refuses stability.tcl [file join $cases stability_cut_short] {} "the last frequency is 1e+08 Hz, not 1e+09 Hz"
+    refuses stability.tcl [file join $cases stability_missing_column] {} "no column loop_phase"
+    refuses stability.tcl [file join $cases stability_nan_value] {} "'nan' is not a number"
+    refuses stability.tcl [file join $cases stability_frequency_back] {} "frequency goes back"
+    refuses stability.tcl [file join $cases stability_missing_run] {} "no data file"
+    refuses stability.tcl [file join $cases absent] {} "no results file"
+}

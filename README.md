@@ -21,9 +21,11 @@ Sylvan-Peak is a 10-bit peak-sensing SAR converter IP for one channel of a SiPM 
 
 The converter waits in idle tracking with the track switch closed, so the array follows the input and every pulse tail. When the input rises 50 mV above its 0.2 V baseline, the trigger comparator opens the switch and releases the holder, and on the same edge the logic switches the b5 group to vss, which lowers the top plate by 25 mV. The holder then charges the array back up through a diode-connected nfet_01v8_lvt in its own p-well. A crossing detector inside the holder stops its output stage as soon as the top plate passes the input. Once the input has fallen 6.5 mV below the held value, the peak comparator raises `peak`, which stops the holder for good through a flop in the logic without waiting for the clock. The search starts from the synchronised stop and runs ten trials on the held charge, with the b5 group restored for the first trial. With vcm = vref/2 the result is code = Vp x 1024 / vref, so the 0.2 V baseline reads about 256. `force` starts an event without a trigger and gives the zero-amplitude code.
 
+The datasheet, with the ports, the event timing, the operating conditions and every figure over the corners, is `doc/datasheet.rst`. How each block works and the history of its design failures are in `doc/design_notes.rst`, and the design reviews and the runs behind them in `doc/design_review.rst`.
+
 ## Results
 
-The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
+The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -35,7 +37,7 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | code_error | within 5 LSB | -5.0 LSB | ss_hot and ss_cold (tt: -1.0 and +1.0 LSB) | convert | met |
 | gain_error | within 3 % | 2.5 % | ff_hot (tt: 1.6 %) | convert | met |
 | latch_decision | at most 3 ns | 2.46 ns | ss_cold | comparator (extracted) | met |
-| supply_current | at most 500 uA | 430 uA | tt (logic 148 uA from OpenSTA) | supply | met |
+| supply_current | at most 500 uA | 372 uA | tt (logic 90.3 uA from the routed design) | supply | met |
 | peak_flag_delay_mismatch | 0 to 40 ns | 4.7 to 38.3 ns | 10 samples at tt | peak_flag | met |
 | peak_hold_error_mismatch | within 2.5 mV | -3.54 mV | 10 samples at tt | peak_hold | pending |
 | code_error_mismatch | within 5 LSB | -3.8 LSB | 4 samples at tt | convert | met |
@@ -45,7 +47,14 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | flag_charge_spread (project) | at most 1 mV | 12.1 mV | ss_cold (tt: 6.0 mV) | peak_hold | pending |
 | peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | -0.62 ns | 10 samples at ff_hot | peak_flag | pending |
 | peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 44.2 ns | 10 samples at ss_hot | peak_flag | pending |
-| dnl, model_agreement, logic and flow rows | | not built yet | | | pending |
+| dnl | at most 0.7 LSB | 0.18 LSB | 40 capacitor-mismatch draws at tt | dnl (model) | met |
+| model_agreement | within 2 LSB | 2 LSB | tt, ss_hot and ss_cold (1 LSB at ff_hot and ff_cold) | model (model against schematic) | met |
+| logic_bench | 0 failures | 0 | 99 checks | logic | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | logic | met |
+| flow_routing | 0 violations | 0 | routed | flow | met |
+| flow_setup_slack | at least 0 ns | -1.71 ns | dac[9], slow Liberty corner, 5 % derate | flow | pending |
+| flow_hold_slack | at least 0 ns | 0.065 ns | fast Liberty corner, 5 % derate | flow | met |
+| fast_rate_code_error (stretch) | within 5 LSB | -16 LSB | ss_cold (tt: +0.8 and +1.4 LSB) | model | missed |
 | latch_decision_fast (stretch) | at most 1.5 ns | 2.46 ns | ss_cold | comparator (extracted) | missed |
 
 `signoff run signoff/comparator.toml` signs off the drawn preamp and latch on their own. DRC and LVS are clean, and the extracted comparator decides a 1 mV overdrive in 0.44 to 2.46 ns over the five corners. The pass at ff_hot rests on a 0.25 fF balance of the preamp's output wiring (see `doc/design_notes.rst`).
@@ -99,8 +108,8 @@ The logic's input is named `force_start`, because `force` is a Verilog keyword. 
 | vin | in | Shaped pulse, 0.2 V baseline, 0.1 to 0.5 V amplitude |
 | vref | in | 0.8 V reference, sets full scale (LSB 0.78 mV) |
 | clk | in | 60 MHz clock |
-| rst_n | in | Asynchronous reset, active low |
-| force | in | Starts an event without a trigger (zero-amplitude code) |
+| rst_n | in | Asynchronous reset, active low, released from the rising edge of clk |
+| force | in | Starts an event without a trigger (zero-amplitude code), launched from the rising edge of clk and held until busy rises |
 | code[9:0] | out | Result, valid while `ready` is high |
 | ready | out | Rises with a new code, falls when the next event starts |
 | peak | out | Raw peak flag, for time-stamping |
@@ -109,16 +118,24 @@ The logic's input is named `force_start`, because `force` is a Verilog keyword. 
 
 ## Tools and set-up
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus `d_cosim` library, xschem, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Tcl (`tclsh`), and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus `d_cosim` library, xschem, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Tcl (`tclsh`) with tcllib, and `signoff`, the sign-off command that judges every row of the specification. `make plots` also needs gnuplot, which CI does not use. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics, compiles the logic, estimates the logic's power, draws the comparator's layouts and converts the four bench events at the typical corner, printing the codes |
+| `make` | Netlists the schematics, compiles the logic and the model, takes the logic through the stock OpenROAD flow and its power analysis, draws the comparator's layouts and converts the four bench events at the typical corner, printing the codes |
 | `make test` | Runs what CI runs: the build, the tests of the benches' Tcl scripts (`make check-post`), `signoff run signoff/sylvan_peak.toml` and `signoff run signoff/comparator.toml` |
 
-Two more targets run what is too long for CI, and their results are recorded in `doc/design_review.rst`. `make review` runs the design-review cases, and `make crossings` runs each block's shortest bench at the corner crossings.
+| Target | What it does |
+|---|---|
+| `make flow` | Places and routes the SAR logic with `flow/run_flow.sh` in `build/flow`, and reads its violations and slacks with `flow/report.tcl` |
+| `make power` | Simulates the routed logic on 20 events at 2 MS/s and takes its supply current from OpenSTA's power report, for the supply bench |
+| `make logic` | Runs the logic's self-checking testbench and reset test outside signoff |
+| `make datasheet` | Writes the datasheet's table from the last `signoff run` |
+| `make plots` | Runs the latch at several overdrives and draws the datasheet's curves from the last `signoff run` |
+| `make review` | Runs the design-review cases, recorded in `doc/design_review.rst` |
+| `make crossings` | Runs each block's shortest bench at the corner crossings |
 
 `signoff sim signoff/sylvan_peak.toml BENCH --corner tt` runs one bench at one corner while you work.
 
@@ -129,9 +146,11 @@ Two more targets run what is too long for CI, and their results are recorded in 
 | `xschem/` | Leaf blocks as xschem schematics, each size with its reason |
 | `layout/` | Magic Tcl scripts that draw the preamp and the latch |
 | `spice/` | Hand-written levels above them: comparator, sar_dac, the whole converter and its estimated wire loads |
-| `rtl/` | SAR logic in SystemVerilog |
-| `benches/` | ngspice benches, one for each group of rows, their shared stimuli, the Tcl post scripts and the review benches |
-| `scripts/` | Synthesis and power estimate of the logic |
+| `rtl/` | SAR logic in SystemVerilog, with the behavioural view of the clock gate |
+| `model/` | Real-number model of the chain and its testbenches (event sequence, code density, logic bench, reset test) |
+| `flow/` | Stock-flow configuration, constraints, run and report scripts, and the power testbench of the routed logic |
+| `benches/` | ngspice benches, one for each group of rows, their shared stimuli, the Tcl post scripts, the model's block decks and scripts, the logic bench script and the review benches |
+| `scripts/` | Datasheet table and curve scripts |
 | `signoff/` | Sign-off configurations of the converter and of the drawn comparator, locked limits and the pending list |
-| `tests/` | Planted faults, the tests of the post scripts and their generated inputs |
-| `doc/` | Design review record and design notes |
+| `tests/` | Planted faults, the tests of the Tcl scripts and their generated inputs |
+| `doc/` | Datasheet, design review record and design notes |
