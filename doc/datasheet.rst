@@ -25,9 +25,9 @@ A pulse that starts while an event is under way is ignored, and an input that
 is still above the trigger level when tracking resumes starts nothing. If no
 flag comes within 12 cycles of ``busy`` rising (about 14.5 cycles after the
 trigger, because the trigger is synchronised first), the logic converts
-anyway. Asserting
-``force`` starts an event without a trigger, which gives you the code of zero
-amplitude (about 251 at typical). Subtract it from every pulse's code.
+anyway. Asserting ``force`` starts an event without a trigger, which gives
+you the code of zero amplitude (about 251 at typical). Subtract it from every
+pulse's code.
 
 The code is ``code = Vp x 1024 / vref``, where Vp is the held peak, so the
 0.2 V baseline reads about 256. While the holder works, the logic switches the

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-The first part describes how the converter's timing-critical blocks, the logic's clocks and the model of the chain work now.
-The notes below it record each design failure met while building the
-converter, with its cause and its fix. Figures name the bench and corner and
+The first part describes how the converter's timing-critical blocks, the
+logic's clocks and the model of the chain work now. The notes below it record
+each design failure met while building the converter, with its cause and its
+fix. Figures name the bench and corner and
 come from schematic simulation unless stated otherwise.
 
 How the holder stops
@@ -186,7 +187,7 @@ Conversion at 4 MS/s
    tt, so the next trigger comes just after re-arm. The row is missed at
    ss_cold (-16 LSB on the 0.3 V pulse) and ff_hot (+6 LSB). At ss_cold the
    holder's 11.8 ns lag loses the faster peak. The model with the ss_cold
-   parameters and the lag set by hand to 8 ns gives +3 and -2 LSB, so the
+   parameters and its lag set to 8 ns gives +3 and -2 LSB, so the
    transistors would need a holder about 1.5 times faster at ss_cold. At
    ff_hot the comparator noise estimate of 1.1 mV rms (the preamp gains
    only 0.65 there) moves the zero code, and with no noise the errors are

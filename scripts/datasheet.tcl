@@ -117,6 +117,9 @@ proc figure {value} {
 
 proc source_of {row bench netlist} {
     global kinds
+    if {$row eq "model_agreement"} {
+        return "model against schematic"
+    }
     if {$bench in {model dnl}} {
         return "model"
     }

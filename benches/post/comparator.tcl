@@ -47,29 +47,42 @@ proc comparator::decisions {data supply trials} {
     variable wrong
     set times [dict get $data time]
     set half [expr {$supply / 2.0}]
-    set figures {}
-    set number 0
+
+    # judge every trial at its read time
+    set rights {}
     set large_wrong 0
+    set number 0
     foreach trial $trials {
         incr number
-        set strobe [dict get $trial strobe]
         set read [dict get $trial read]
         set winner [expr {[dict get $trial expect] ? "v(outp)" : "v(outn)"}]
         set loser [expr {[dict get $trial expect] ? "v(outn)" : "v(outp)"}]
         set right [expr {[waveform::value_at $times [dict get $data $winner] $read] > $half
                          && [waveform::value_at $times [dict get $data $loser] $read] < $half}]
-        if {![dict get $trial timed]} {
-            if {!$right} {
-                puts "trial $number: the large-signal trial decides wrongly"
-                set large_wrong 1
-            }
-            continue
-        }
+        lappend rights $right
         if {!$right} {
             puts "trial $number: wrong decision"
+            if {![dict get $trial timed]} {
+                set large_wrong 1
+            }
+        }
+    }
+
+    # time the timed trials from the clock edge to the winner
+    set figures {}
+    set number 0
+    foreach trial $trials right $rights {
+        incr number
+        if {![dict get $trial timed]} {
+            continue
+        }
+        if {$large_wrong || !$right} {
             lappend figures $wrong
             continue
         }
+        set strobe [dict get $trial strobe]
+        set read [dict get $trial read]
+        set winner [expr {[dict get $trial expect] ? "v(outp)" : "v(outn)"}]
         set edge [waveform::first_crossing $times [dict get $data v(clk)] $half rise [expr {$strobe - 1e-9}] $read]
         if {$edge eq ""} {
             error "trial $number: no latch clock edge"
@@ -79,9 +92,6 @@ proc comparator::decisions {data supply trials} {
             error "trial $number: $winner never rises after the clock edge"
         }
         lappend figures [expr {($decided - $edge) * 1e9}]
-    }
-    if {$large_wrong} {
-        set figures [lmap figure $figures {set wrong}]
     }
     return $figures
 }

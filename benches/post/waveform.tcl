@@ -479,3 +479,28 @@ proc waveform::run_events {options} {
 proc waveform::nanoseconds {time} {
     return [format %.2f [expr {$time * 1e9}]]
 }
+
+# Single values of a results file
+# Every name must be given exactly once. Returns a dict from name to value.
+proc waveform::table_values {path names} {
+    set rows [read_rows $path]
+    set values [dict create]
+    foreach name $names {
+        set found [rows_named $rows $name $path 1]
+        if {[llength $found] != 1} {
+            error "results file $path must give '$name' once"
+        }
+        dict set values $name [lindex $found 0 0]
+    }
+    return $values
+}
+
+# Check that the data reaches the end of the run
+# ngspice's last time point can fall short of the stop time by rounding, so
+# a part in 10^9 is allowed.
+proc waveform::expect_end {data end {scale time}} {
+    set last [lindex [dict get $data $scale] end]
+    if {$last < $end * (1 - 1e-9)} {
+        error "data ends at [format %.6g $last] where the run ends at [format %.6g $end]"
+    }
+}

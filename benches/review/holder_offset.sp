@@ -32,34 +32,24 @@ iload hold 0 dc 1u
 * detector parks the output stage and leaves an operating point with no loop.
 vclear xhold.cross 0 0
 
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
-let failed = 0
+
+* write each operating point for benches/post/holder_offset.tcl
+* print, unlike echo, keeps every digit of a level.
+set numdgt=17
+echo "supply $&supply" > holder_offset_points.txt
 foreach level 0.2 0.45 0.7
   alter vsource dc = $level
-  foreach current 0.3u 1u 10u
+  foreach current 0.3e-6 1e-6 10e-6
     alter iload dc = $current
-
-    * solve and read hold minus vin
-    echo "vin $level V, $current drawn from hold"
     op
-    let offset_mv = (v(hold) - v(vin)) * 1e3
-    let stop_level = v(xhold.stop)
-    let detector = v(xhold.cross)
-    let pass_bias = v(xhold.anode) - v(hold)
-    echo "offset_mv = $&offset_mv"
-    echo "detector output $&detector V, stop $&stop_level V, pass device $&pass_bias V"
-
-    * a stopped output stage voids the point
-    if stop_level gt 0.9
-      let failed = failed + 1
-    end
+    echo "point $level $current" >> holder_offset_points.txt
+    print v(hold) v(vin) v(xhold.stop) v(xhold.cross) v(xhold.anode) >> holder_offset_points.txt
     destroy all
   end
-end
-if failed gt 0
-  echo "holder_offset: $&failed operating points with the output stage stopped"
-  quit 1
 end
 .endc
 

@@ -58,15 +58,24 @@ abridge_out [latch_clk_d park_d track_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_
 + t_rise=100p t_fall=100p
 .ends
 
-* force
+* events in bench order: 0.3 V, 0.5 V, forced zero and 0.1 V
+.param start1 = 400n
+.param start2 = 900n
 .param force_time = 1400n
+.param start4 = 1900n
+.param height1 = 0.3
+.param height2 = 0.5
+.param height4 = 0.1
+
+* force
 .param force_width = 25n
 vforce force_source 0 pwl(0 0 {force_time} 0 {force_time + edge_time} {vdd}
 + {force_time + force_width} {vdd} {force_time + force_width + edge_time} 0)
 rforce force_source force 50
 
 * shaped pulses behind 300 Ohm, as in the convert bench
-bpulse pulse_source 0 v = baseline + 0.3 * crrc(400n) + 0.5 * crrc(900n) + 0.1 * crrc(1900n)
+bpulse pulse_source 0 v = baseline + height1 * crrc(start1) + height2 * crrc(start2)
++ + height4 * crrc(start4)
 rsource pulse_source vin 300
 
 xdut vin vref clk rst_n force code9 code8 code7 code6 code5 code4 code3 code2
@@ -89,102 +98,33 @@ cload0 code0 0 5f
 
 .csparam supply = {vdd}
 .csparam offset_set = {holder_offset}
+.csparam start1 = {start1}
+.csparam start2 = {start2}
+.csparam force_time = {force_time}
+.csparam start4 = {start4}
+.csparam height1 = {height1}
+.csparam height2 = {height2}
+.csparam height4 = {height4}
 .save v(vin) v(ready) v(xdut.track) v(xdut.top) v(xdut.dac5) v(code9) v(code8)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 0.1n 2300n 0 0.5n
 
 .control
 set num_threads=1
-let offset_mv = offset_set * 1e3
-echo "running the four events with $&offset_mv mV in series with the holder input"
 run
-echo "transient done"
 
-* event starts and nominal amplitudes, 0.3, 0.5, forced zero, 0.1 V
-let starts = vector(4)
-let starts[0] = 400e-9
-let starts[1] = 900e-9
-let starts[2] = 1400e-9
-let starts[3] = 1900e-9
-let amplitudes = vector(4)
-let amplitudes[0] = 0.3
-let amplitudes[1] = 0.5
-let amplitudes[2] = 0
-let amplitudes[3] = 0.1
-let codes = vector(4)
-let half = supply / 2
-let lsb = 0.8 / 1024
-let code = (v(code9) * 512 + v(code8) * 256 + v(code7) * 128 + v(code6) * 64 + v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / supply
-let difference = v(xdut.top) - v(vin)
-
-* read each code 3 ns after ready rises
-let n = 0
-while n lt 4
-  let t0 = starts[n]
-  let t_ready = -1
-  meas tran t_ready when v(ready)=$&half rise=1 td=$&t0
-  if t_ready lt 0
-    echo "event $&n: no code"
-    quit 1
-  end
-  let t_code = t_ready + 3e-9
-  let code_value = -1
-  meas tran code_value find code at=$&t_code
-  let codes[n] = code_value
-  echo "event $&n: code $&code_value"
-  let n = n + 1
-end
-
-* switch injection on the forced event
-* The b5 group drops as the switch opens, so top minus vin just after the
-* opening holds both. The group's own step is read where it is restored at the
-* start of the search, with the switch open and the holder parked, and is
-* added back.
-let t_force = starts[2] - 5e-9
-let t_open = -1
-meas tran t_open when v(xdut.track)=$&half fall=1 td=$&t_force
-let t_restore = -1
-meas tran t_restore when v(xdut.dac5)=$&half rise=1 td=$&t_open
-if t_open lt 0 or t_restore lt t_open
-  echo "forced event: no switch opening or no b5 restore"
-  quit 1
-end
-let t_step_before = t_restore - 0.5e-9
-let t_step_after = t_restore + 3e-9
-meas tran top_before_restore find v(xdut.top) at=$&t_step_before
-meas tran top_after_restore find v(xdut.top) at=$&t_step_after
-let step_mv = (top_after_restore - top_before_restore) * 1e3
-
-* top minus vin over the first nanoseconds after the opening
-foreach delay 0.5 1 2 3 5
-  let t_read = t_open + $delay * 1e-9
-  meas tran after_open find difference at=$&t_read
-  let after_mv = after_open * 1e3
-  echo "top minus vin $delay ns after the opening: $&after_mv mV"
-end
-let t_read = t_open + 2e-9
-meas tran after_open find difference at=$&t_read
-let injection_mv = after_open * 1e3 + step_mv
-echo "b5 step at the restore: $&step_mv mV"
-echo "injection_mv = $&injection_mv"
-
-* code and gain errors against the nominal amplitudes
-let zero_code = codes[2]
-let full_span = codes[1] - zero_code
-let error_300 = (codes[0] - zero_code) - full_span * 0.3 / 0.5
-let error_100 = (codes[3] - zero_code) - full_span * 0.1 / 0.5
-let gain_error = (full_span * lsb / 0.5 - 1) * 100
-let code_300 = codes[0]
-let code_500 = codes[1]
-let code_zero = codes[2]
-let code_100 = codes[3]
-echo "code_300 = $&code_300"
-echo "code_500 = $&code_500"
-echo "code_zero = $&code_zero"
-echo "code_100 = $&code_100"
-echo "code_error_lsb = $&error_300"
-echo "code_error_lsb = $&error_100"
-echo "gain_error_pct = $&gain_error"
+* write the event table and waveforms for benches/post/holder_offset_case.tcl
+echo "supply $&supply" > convert_events.txt
+echo "offset $&offset_set" >> convert_events.txt
+echo "event $&start1 $&height1" >> convert_events.txt
+echo "event $&start2 $&height2" >> convert_events.txt
+echo "event $&force_time 0" >> convert_events.txt
+echo "event $&start4 $&height4" >> convert_events.txt
+set wr_singlescale
+set wr_vecnames
+wrdata convert_waveforms.txt v(vin) v(ready) v(xdut.track) v(xdut.top) v(xdut.dac5)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
++ v(code1) v(code0)
 .endc
 
 .end

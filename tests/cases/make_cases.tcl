@@ -310,8 +310,9 @@ proc event_vin {height time} {
 }
 
 # Write one converter case
-# An event's trigger of "" leaves the switch closed through it.
-proc convert_case {folder name events {end 2300} {dropped {}} {edits {}}} {
+# An event's trigger of "" leaves the switch closed through it. Signals in
+# extra are written after the converter's own columns.
+proc convert_case {folder name events {end 2300} {dropped {}} {edits {}} {extra {}}} {
     global convert_columns convert_starts convert_heights baseline vdd
     set vin [list 0 $baseline]
     set top [list 0 $baseline]
@@ -360,7 +361,9 @@ proc convert_case {folder name events {end 2300} {dropped {}} {edits {}}} {
         }
         dict set signals v(code$bit) [logic_points 0 $edges]
     }
-    write_table $folder $name convert_waveforms.txt $signals $convert_columns $end $dropped $edits
+    set signals [dict merge $signals $extra]
+    write_table $folder $name convert_waveforms.txt $signals [concat $convert_columns [dict keys $extra]] \
+        $end $dropped $edits
 
     # event table as the deck echoes it
     set lines [list "supply $vdd"]
@@ -608,7 +611,7 @@ set latch_trials {"supply 1.8" "trial 8e-09 1.55e-08 0 0" "trial 2.4e-08 3.15e-0
     "trial 4e-08 4.75e-08 1 0" "trial 5.6e-08 6.35e-08 0 1"}
 
 # Outputs from the delays of trials 1 to 4, the winner of trial 4 given
-proc latch_case {folder name delays {last outn} {end 64} {dropped {}} {edits {}} {trials {}}} {
+proc latch_case {folder name delays {last outn} {end 64} {dropped {}} {edits {}} {trials {}} {crossed 0}} {
     global latch_columns latch_trials
     if {$trials eq ""} {
         set trials $latch_trials
@@ -630,6 +633,9 @@ proc latch_case {folder name delays {last outn} {end 64} {dropped {}} {edits {}}
         lappend outp $rise 1.8 [expr {$rise + 0.5}] 0
         lappend outn $rise 0 [expr {$rise + 0.5}] 1.8
     }
+    if {$crossed} {
+        lassign [list $outn $outp] outp outn
+    }
     set signals [dict create v(clk) $clock v(outp) $outp v(outn) $outn]
     write_table $folder $name comparator_waveforms.txt $signals $latch_columns $end $dropped $edits
     write_results $folder $name comparator_trials.txt $trials
@@ -643,6 +649,10 @@ latch_case $folder latch_wrong {0.5 1.25 0 2.0} outp
 # a wrong large-signal decision: outn never rises in trial 1
 latch_case $folder latch_large_wrong {30 1.25 0 2.0}
 
+# outputs crossed, so every trial decides wrongly and a timed trial's winner
+# is already high as its clock rises
+latch_case $folder latch_crossed {0.5 1.25 0 2.0} outn 64 {} {} {} 1
+
 # broken runs
 latch_case $folder latch_cut_short {0.5 1.25 0 2.0} outn 60
 latch_case $folder latch_missing_column {0.5 1.25 0 2.0} outn 64 {v(outn)}
@@ -652,3 +662,220 @@ latch_case $folder latch_bad_table {0.5 1.25 0 2.0} outn 64 {} {} \
     {"supply 1.8" "trial 8e-09 1.55e-08 0" "trial 2.4e-08 3.15e-08 1 1"}
 latch_case $folder latch_out_of_order {0.5 1.25 0 2.0} outn 64 {} {} \
     {"supply 1.8" "trial 2.4e-08 3.15e-08 1 1" "trial 8e-09 1.55e-08 0 0"}
+
+# Synthetic pulse-code runs, times in ns
+# Each code is on the outputs from 10 ns before its ready edge to 10 ns
+# after it, and zero otherwise, so a code read at the falling edge of
+# ready (20 ns after the rise) reads 0. The late pulse and over-range runs
+# end at 1100 ns, and their last pulse starts at 700 ns.
+set code_columns {time v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
+    v(code3) v(code2) v(code1) v(code0)}
+
+# Ready and code bits for codes that come out at the given ready edges
+proc code_signals {readies codes} {
+    set ready {}
+    set changes {}
+    foreach time $readies code $codes {
+        lappend ready $time [expr {$time + 20}]
+        lappend changes [expr {$time - 10}] $code [expr {$time + 10}] 0
+    }
+    set signals [dict create v(ready) [logic_points 0 $ready]]
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        set edges {}
+        set level 0
+        foreach {time code} $changes {
+            set next [expr {($code >> $bit) & 1}]
+            if {$next != $level} {
+                lappend edges $time
+                set level $next
+            }
+        }
+        dict set signals v(code$bit) [logic_points 0 $edges]
+    }
+    return $signals
+}
+
+# Write one late pulse or over-range case
+proc pulse_code_case {folder name bench readies codes {top {}} {end 1100} {dropped {}} {edits {}} {table {}}} {
+    global code_columns
+    set signals [code_signals $readies $codes]
+    set columns $code_columns
+    if {$top ne ""} {
+        dict set signals v(xdut.top) $top
+        lappend columns v(xdut.top)
+    }
+    write_table $folder $name ${bench}_waveforms.txt $signals $columns $end $dropped $edits
+    if {$table eq ""} {
+        set table {"supply 1.8" "last_start 7e-07" "stop_time 1.1e-06"}
+    }
+    write_results $folder $name ${bench}_events.txt $table
+}
+
+# known answers: codes 637 and 381, the second 290 ns after the last start
+pulse_code_case $folder late_pulse late_pulse {390 990} {637 381}
+pulse_code_case $folder late_pulse_third late_pulse {390 990 1050} {637 381 100}
+
+# one code, broken runs
+pulse_code_case $folder late_pulse_one_code late_pulse {390} {637}
+pulse_code_case $folder late_pulse_cut_short late_pulse {390 990} {637 381} {} 1050
+pulse_code_case $folder late_pulse_missing_column late_pulse {390 990} {637 381} {} 1100 {v(code4)}
+pulse_code_case $folder late_pulse_nan_value late_pulse {390 990} {637 381} {} 1100 {} {12 1 nan}
+pulse_code_case $folder late_pulse_bad_table late_pulse {390 990} {637 381} {} 1100 {} {} \
+    {"supply 1.8" "stop_time 1.1e-06"}
+
+# over range, the top plate highest in the first event and then in the second
+set top_first {0 0.2 150 0.86 300 0.2 750 0.4 900 0.2}
+set top_second {0 0.2 150 0.5 300 0.2 750 0.91 900 0.2}
+pulse_code_case $folder over_range over_range {390 990} {991 381} $top_first
+pulse_code_case $folder over_range_second over_range {390 990} {991 381} $top_second
+pulse_code_case $folder over_range_missing_column over_range {390 990} {991 381} $top_first 1100 {v(xdut.top)}
+pulse_code_case $folder over_range_cut_short over_range {390 990} {991 381} $top_first 1000
+
+# Synthetic re-arm runs, times in ns
+# The switch closes at 6 ns as the run starts, opens at 410 ns, closes at
+# 672 ns (the re-arm), opens at 770 ns and closes at 1022 ns. The flag
+# rises at 450 ns and falls at flag_fall, 671.7 ns by default, so that it
+# reads high 0.5 ns before the re-arm and low 0.5 ns after it. Codes 902
+# and 647 come out at 672 and 1022 ns, 262 ns after the second start at
+# 760 ns. The run ends at 1150 ns.
+set rearm_columns {time v(ready) v(peak) v(xdut.track) v(code9) v(code8) v(code7) v(code6)
+    v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)}
+
+proc rearm_case {folder name {flag_fall 671.7} {track {6 410 672 770 1022}} {end 1150} {dropped {}} {edits {}}
+        {table {"supply 1.8" "second_start 7.6e-07" "stop_time 1.15e-06"}}} {
+    global rearm_columns
+    set signals [code_signals {672 1022} {902 647}]
+    dict set signals v(peak) [logic_points 0 [list 450 $flag_fall]]
+    dict set signals v(xdut.track) [logic_points 0 $track]
+    write_table $folder $name rearm_waveforms.txt $signals $rearm_columns $end $dropped $edits
+    write_results $folder $name rearm_events.txt $table
+}
+
+# known answers, then the flag already low at the re-arm
+rearm_case $folder rearm
+rearm_case $folder rearm_flag_low 660
+
+# no re-arm, broken runs
+rearm_case $folder rearm_no_rearm 671.7 {6 410}
+rearm_case $folder rearm_cut_short 671.7 {6 410 672 770 1022} 1100
+rearm_case $folder rearm_missing_column 671.7 {6 410 672 770 1022} 1150 {v(peak)}
+rearm_case $folder rearm_nan_value 671.7 {6 410 672 770 1022} 1150 {} {20 2 nan}
+rearm_case $folder rearm_bad_table 671.7 {6 410 672 770 1022} 1150 {} {} {"supply 1.8" "second_start" "stop_time 1.15e-06"}
+
+# Synthetic p-well diode runs, times in ns
+# Every node steps from 0.45 V to 0.5 V between 100 and 101 ns and is flat
+# to 105 ns. From there the kit node falls by 0.1 mV/ns, the junction node
+# rises by 1 mV/ns and the linear one stays flat, so the drifts from 110 to
+# 400 ns are 29 mV, 290 mV and 0. The nodes have a sample at 110 ns, as the
+# drift is read from samples alone. Each current is 20 fF times its node's
+# slope after 105 ns, with spikes that the derivative does not see: on the
+# kit node at 200 and 300 ns (kit_spikes, in A), one of -0.4 uA on the
+# linear node at 250 ns, and 10 uA on the kit node at 103 ns, before the
+# window. During the step the junction takes 1.2 uA for 0.9 ns, and the
+# linear and kit nodes 1 uA.
+set pwell_columns {time v(kit) v(junction) v(linear) i(vprobe1) i(vprobe2) i(vprobe3)}
+set pwell_windows {"charge_start 9.9e-08" "settled 1.1e-07" "stop_time 4e-07" "well_cap 2e-14"}
+
+# Current with a step pulse, a level from 105 ns and spikes (time, height)
+proc well_current {step level spikes} {
+    set points [list 0 0 100 0 100.1 $step 100.9 $step 101 0 105 0 105.1 $level]
+    foreach {time height} $spikes {
+        lappend points [expr {$time - 0.5}] $level $time [expr {$level + $height}] [expr {$time + 0.5}] $level
+    }
+    lappend points 400 $level
+    return $points
+}
+
+proc pwell_case {folder name kit_spikes {end 400} {dropped {}} {edits {}} {windows {}}} {
+    global pwell_columns pwell_windows
+    if {$windows eq ""} {
+        set windows $pwell_windows
+    }
+    set step {0 0.45 100 0.45 101 0.5 105 0.5}
+    set signals [dict create \
+        v(kit) [concat $step 110 [expr {0.5 - 5 * 1e-4}] 400 [expr {0.5 - 295 * 1e-4}]] \
+        v(junction) [concat $step 110 [expr {0.5 + 5 * 1e-3}] 400 [expr {0.5 + 295 * 1e-3}]] \
+        v(linear) [concat $step 400 0.5] \
+        i(vprobe1) [well_current 1e-6 -2e-9 [concat 103 1e-5 $kit_spikes]] \
+        i(vprobe2) [well_current 1.2e-6 2e-8 {}] \
+        i(vprobe3) [well_current 1e-6 0 {250 -4e-7}]]
+    write_table $folder $name pwell_diode_waveforms.txt $signals $pwell_columns $end $dropped $edits
+    write_results $folder $name pwell_diode_windows.txt $windows
+}
+
+# known answers, worst kit spike first and then second
+pwell_case $folder pwell {200 3e-6 300 -2e-6}
+pwell_case $folder pwell_reversed {200 2e-6 300 -3.5e-6}
+
+# broken runs
+pwell_case $folder pwell_cut_short {200 3e-6 300 -2e-6} 350
+pwell_case $folder pwell_missing_column {200 3e-6 300 -2e-6} 400 {i(vprobe2)}
+pwell_case $folder pwell_nan_value {200 3e-6 300 -2e-6} 400 {} {12 3 nan}
+pwell_case $folder pwell_bad_table {200 3e-6 300 -2e-6} 400 {} {} {"charge_start 9.9e-08" "settled 1.1e-07" "stop_time 4e-07"}
+pwell_case $folder pwell_bad_windows {200 3e-6 300 -2e-6} 400 {} {} {"charge_start 1.2e-07" "settled 1.1e-07" "stop_time 4e-07" "well_cap 2e-14"}
+
+# Synthetic holder operating points
+# Nine points as the deck prints them. Point n (from 0) has hold
+# 2 + 0.1 n mV below vin, the pass device 0.34 + 0.01 n V above hold, the
+# stop at 1 uV and the detector at 0 V.
+proc holder_points {{count 9} {stopped -1}} {
+    set lines {"supply 1.8"}
+    set number 0
+    foreach input {0.2 0.45 0.7} {
+        foreach current {0.3e-6 1e-6 10e-6} {
+            if {$number >= $count} {
+                break
+            }
+            set hold [expr {$input - (2 + 0.1 * $number) / 1e3}]
+            set stop [expr {$number == $stopped ? 1.8 : 1e-6}]
+            lappend lines "point $input $current" \
+                [format "v(hold) = %.17e" $hold] [format "v(vin) = %.17e" $input] \
+                [format "v(xhold.stop) = %.17e" $stop] [format "v(xhold.cross) = %.17e" 0.0] \
+                [format "v(xhold.anode) = %.17e" [expr {$hold + 0.34 + 0.01 * $number}]]
+            incr number
+        }
+    }
+    return $lines
+}
+
+# known answers, a stopped output stage, a short and broken files
+write_results $folder holder_points holder_offset_points.txt [holder_points]
+write_results $folder holder_points_stopped holder_offset_points.txt [holder_points 9 4]
+write_results $folder holder_points_short holder_offset_points.txt [holder_points 8]
+set lines [holder_points]
+write_results $folder holder_points_missing_level holder_offset_points.txt [lreplace $lines 30 30]
+write_results $folder holder_points_garbled holder_offset_points.txt [lreplace $lines 20 20 "v(hold) = 4.4e-01x"]
+write_results $folder holder_points_no_supply holder_offset_points.txt [lrange $lines 1 end]
+
+# Synthetic converter runs with a forced holder offset
+# The converter cases above with the b5 group lowered as the forced event's
+# switch opens (1410 ns) and restored 190 ns later, on the top plate's slope
+# from 0.6 V to 0.3 V, so the step reads 3.5 ns of it, -6.176 mV. Top
+# minus vin 2 ns after the opening is -25 mV.
+set holder_dac5 [dict create v(xdut.dac5) [logic_points 1 {1410 1600}]]
+
+proc offset_case {folder name events {end 2300} {dropped {}} {dac5 {}} {offset "offset -0.0045"}} {
+    global holder_dac5 convert_starts convert_heights vdd
+    if {$dac5 eq ""} {
+        set dac5 $holder_dac5
+    }
+    convert_case $folder $name $events $end $dropped {} $dac5
+    set lines [list "supply $vdd"]
+    if {$offset ne ""} {
+        lappend lines $offset
+    }
+    foreach start $convert_starts height $convert_heights {
+        lappend lines "event [expr {$start * 1e-9}] $height"
+    }
+    write_results $folder $name convert_events.txt $lines
+}
+
+# known answers, both orders of the code errors
+offset_case $folder offset_case $convert_events
+offset_case $folder offset_case_swapped $convert_swapped
+
+# no restore, broken runs
+offset_case $folder offset_case_no_restore $convert_events 2300 {} [dict create v(xdut.dac5) [logic_points 1 {1410}]]
+offset_case $folder offset_case_missing_column $convert_events 2300 {v(xdut.dac5)}
+offset_case $folder offset_case_cut_short $convert_events 2200
+offset_case $folder offset_case_no_offset $convert_events 2300 {} {} ""

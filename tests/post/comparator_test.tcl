@@ -23,7 +23,15 @@ test "comparator: a wrong timed decision gives the wrong-decision figure" {
 
 test "comparator: a wrong large-signal decision gives the wrong-decision figure" {
     lassign [post comparator.tcl [file join $cases latch_large_wrong] {}] code output
-    if {$code != 0 || ![string match "*large-signal trial decides wrongly*" $output]} {
+    if {$code != 0 || ![string match "*trial 1: wrong decision*" $output]} {
+        error "exit code $code: $output"
+    }
+    near_list [figures $output decision_ns] {1e6 1e6} 1e-9
+}
+
+test "comparator: crossed outputs give the wrong-decision figure" {
+    lassign [post comparator.tcl [file join $cases latch_crossed] {}] code output
+    if {$code != 0} {
         error "exit code $code: $output"
     }
     near_list [figures $output decision_ns] {1e6 1e6} 1e-9

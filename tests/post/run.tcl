@@ -14,6 +14,12 @@ source [file join $root benches post startup.tcl]
 source [file join $root benches post stability.tcl]
 source [file join $root benches post peak_comparator_check.tcl]
 source [file join $root benches post comparator.tcl]
+source [file join $root benches post late_pulse.tcl]
+source [file join $root benches post over_range.tcl]
+source [file join $root benches post rearm.tcl]
+source [file join $root benches post pwell_diode.tcl]
+source [file join $root benches post holder_offset.tcl]
+source [file join $root benches post holder_offset_case.tcl]
 
 set passed 0
 set failed 0
