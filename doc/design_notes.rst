@@ -197,7 +197,9 @@ Conversion at 4 MS/s
 The ``dnl`` bench reads the units of one mismatch sample from the same array
 run and runs a code-density test on the model with the holder bypassed (the
 top plate takes the ramp's value as the holder stops), 16 conversions per LSB
-from below zero to above full scale. The kit draws each unit's mismatch with a
+from below zero to above full scale. Each code's DNL therefore steps by
+1/16 LSB, and the comparator noise is left out, because it would smooth the
+histogram. The kit draws each unit's mismatch with a
 sigma of 0.47 % over the square root of its area in um² (SKY130 continuous
 device models, global mismatch parameters, "MIM capacitor Ca CBCM data"). The
 drawn unit of 1.85 x 1.85 um, 2.0 x 2.0 um with the kit's edge growth, gives

@@ -6,7 +6,6 @@ source [file join $blocks::root benches post convert.tcl]
 
 namespace eval model {
     variable root $blocks::root
-    variable lsb_volts [expr {0.8 / 1024.0}]
 }
 
 # Events of an event table, as "start_ns amplitude forced" triples
@@ -22,8 +21,8 @@ proc model::event_table {path} {
 # Holder run on the transistors
 # Returns its events, the held top plate of each event just before the b5
 # group is restored (where the model's holder stops too), each pulse's rise
-# from the switch opening to its peak, the top plate's lag behind the larger
-# pulse and the top plate's lead over the input at the flag.
+# from the switch opening to its peak, the top plate's lag behind the largest
+# pulse and the top plate's lead over the input at each pulse's flag.
 proc model::holder_run {} {
     blocks::simulate benches/model/holder.sp holder
     set folder [blocks::environment SIGNOFF_DIR]
@@ -44,7 +43,7 @@ proc model::holder_run {} {
         lassign [waveform::input_peak $data $event] input_peak
         lappend rises [expr {$input_peak - [waveform::value_at $times $vin $open]}]
         set flag [dict get $event flag]
-        if {$flag ne ""} {
+        if {[llength $held] <= 3 && $flag ne ""} {
             lappend thresholds [expr {[waveform::value_at $times $top $flag] - [waveform::value_at $times $vin $flag]}]
         }
     }
@@ -59,7 +58,7 @@ proc model::holder_run {} {
     set input_time [waveform::first_crossing $times $vin $level rise $open]
     set top_time [waveform::first_crossing $times $top $level rise $open]
     if {$input_time eq "" || $top_time eq "" || $top_time <= $input_time} {
-        error "holder run: no lag of the top plate behind the larger pulse's half rise"
+        error "holder run: no lag of the top plate behind the largest pulse's half rise"
     }
     return [dict create events $table held $held rises [lrange $rises 0 2] \
         lag_ns [expr {($top_time - $input_time) * 1e9}] \
@@ -155,7 +154,6 @@ proc model::codes {output} {
 
 # Code errors after the zero code and gain normalisation to the 0.5 V pulse
 proc model::code_errors {events codes} {
-    variable lsb_volts
     foreach event $events code $codes {
         lassign $event start amplitude forced
         if {$forced} {
@@ -178,7 +176,6 @@ proc model::code_errors {events codes} {
 }
 
 proc model::main {} {
-    variable lsb_volts
     set folder [blocks::environment SIGNOFF_DIR]
 
     # block runs at this corner
