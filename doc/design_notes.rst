@@ -230,6 +230,28 @@ Logic supply current is above its budget
    The figure stays above the budget and is listed in ``signoff/pending``.
    The total meets the specification's 500 uA (supply bench).
 
+Array code later than its budget
+   The plan gives the logic 1.5 ns from the rising edge to a new array code.
+   The first constraints asked only for a fifth of the period at every
+   output, and no run checked the gated clock's insertion delay. With the
+   budget set on ``dac[*]``, the routed logic misses it by 1.71 ns at the
+   slow Liberty corner (ss, 1.60 V, 100 C): the gated tree takes 1.39 ns and
+   the set flop of ``search[9]`` 1.29 ns. Two more trees were tried, with
+   clkbuf_4 and clkbuf_8 (-1.52 ns) and with the search register on the free
+   clock (-1.35 ns), so the flop's own delay alone nearly fills the budget.
+   The strobe leaves the logic 2.4 ns after the falling edge through the same
+   tree, which leaves the array 7.8 ns to settle against the plan's 6.5 ns,
+   and the converter reads the same codes at ss_hot with both delays added
+   (``logic_delay`` in ``make review``). The row stays pending until the
+   budget is written as a check of the code against the strobe.
+
+Trigger path untimed
+   ``trig`` opens the switch and lowers b5 through the window flop without
+   the clock, and the first constraints made it a false path. ``trig`` is now
+   a clock of its own, and ``track`` and ``dac[5]`` must follow it within the
+   plan's 2 ns. The routed logic meets this with 0.31 ns to spare at the slow
+   Liberty corner.
+
 Holder offset of either sign
    The pass device can only raise the top plate. With a negative holder
    offset a pulse is held below the input by the offset, while a forced event
@@ -732,3 +754,12 @@ Measurement arithmetic moved to Tcl
    unchanged at tt, while some unjudged figures moved in their last digits,
    for example the driver current of ``dac_settle`` by 0.1 % and the
    peak comparator's hold charge by 0.3 %.
+
+Crossed comparator fault read as a crash
+   The first comparator script stopped with an error when a large-signal
+   trial decided wrongly. With the preamp's outputs crossed into the latch,
+   every run then gave no figure, which signoff does not count as a caught
+   fault. At ff_hot the winner of a timed trial was also already high from
+   the wrong trial before it, so no rising edge could be timed. A wrong
+   decision in any trial now gives the wrong-decision figure (1e6 ns) for
+   every timed trial, and the fault fails latch_decision at every corner.
