@@ -702,7 +702,9 @@ Forced pedestal read on the switch's kick
    highest input since the switch opened, as for a pulse. The switch's
    opening kicks vin up by about 5 mV for a nanosecond, so the flat pedestal
    read -6.8 mV instead of -1.3 mV, and the model's zero code was 245 against
-   the transistors' 251 (tt). A flat input is now read at the stop.
+   the transistors' 251 (tt). Every pedestal is now the transistors' held
+   value less the model's own on the same events, so the input is not read
+   for it.
 
 Comparator noise from the input-referred density
    ngspice's input-referred noise density grows without bound above the

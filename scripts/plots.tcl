@@ -31,12 +31,19 @@ proc write_text {path text} {
     close $channel
 }
 
+# Rows of the run's figures, each a list of row, place and value
+proc read_figures {path} {
+    return [lmap line [lrange [split [string trim [read_text $path]] \n] 1 end] {
+        lrange [csv::split $line] 0 2
+    }]
+}
+
 # Figures of a row at one place, in print order
 proc figures_at {row where} {
-    global values_file
+    global figures
     set found {}
-    foreach line [lrange [split [string trim [read_text $values_file]] \n] 1 end] {
-        lassign [csv::split $line] name place value
+    foreach entry $figures {
+        lassign $entry name place value
         if {$name eq $row && $place eq $where} {
             lappend found $value
         }
@@ -70,6 +77,7 @@ proc plot {name script} {
 }
 
 file mkdir $work
+set figures [read_figures $values_file]
 
 # code error and held value against amplitude at the five corners
 set code_lines {}
@@ -89,8 +97,8 @@ plot held_value "set xlabel \"pulse amplitude (V)\"\nset ylabel \"held value les
 # DNL of the worst capacitor-mismatch draw
 set worst ""
 set worst_value -1
-foreach line [lrange [split [string trim [read_text $values_file]] \n] 1 end] {
-    lassign [csv::split $line] name place value
+foreach entry $figures {
+    lassign $entry name place value
     if {$name eq "dnl" && $value > $worst_value} {
         set worst $place
         set worst_value $value

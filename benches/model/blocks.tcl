@@ -1,18 +1,12 @@
 # Block runs for the model
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] post waveform.tcl]
+
 namespace eval blocks {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Lines of an ngspice log that void its results
     variable failures {^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file|^Undefined parameter|failed!}
-}
-
-proc blocks::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run under signoff"
-    }
-    return $::env($name)
 }
 
 proc blocks::read_file {path} {
@@ -52,12 +46,12 @@ proc blocks::expand {path} {
 proc blocks::simulate {deck name} {
     variable root
     variable failures
-    set folder [environment SIGNOFF_DIR]
+    set folder [waveform::environment SIGNOFF_DIR]
     set lines [split [expand [file join $root $deck]] \n]
     set body [join [lrange $lines 1 end] \n]
     set text "* $name, at $::env(SIGNOFF_CORNER)\n"
-    append text ".include [environment SIGNOFF_HEADER]\n"
-    append text ".include [environment SIGNOFF_NETLIST]\n"
+    append text ".include [waveform::environment SIGNOFF_HEADER]\n"
+    append text ".include [waveform::environment SIGNOFF_NETLIST]\n"
     append text $body
     set path [file join $folder $name.sp]
     write_file $path $text
@@ -79,13 +73,12 @@ proc blocks::simulate {deck name} {
 
 # Read "name = value" lines from a block's result file
 proc blocks::values {path} {
-    variable number
     set values [dict create]
     foreach line [split [read_file $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![regexp $number $value]} {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![regexp $waveform::number $value]} {
             error "$path: cannot read '$line'"
         }
         dict set values $name $value
@@ -106,11 +99,10 @@ proc blocks::value {values name path} {
 # terminating unit, group -1.
 proc blocks::array_units {} {
     simulate benches/model/array.sp array
-    return [read_units [file join [environment SIGNOFF_DIR] unit_caps.txt]]
+    return [read_units [file join [waveform::environment SIGNOFF_DIR] unit_caps.txt]]
 }
 
 proc blocks::read_units {path} {
-    variable number
     set devices {}
     set values {}
     foreach line [split [read_file $path] \n] {
@@ -125,7 +117,7 @@ proc blocks::read_units {path} {
     }
     set units {}
     foreach device $devices value $values {
-        if {![regexp $number $value] || $value <= 0} {
+        if {![regexp $waveform::number $value] || $value <= 0} {
             error "$path: $device has value '$value'"
         }
         if {[regexp {\.xcterm\.} $device]} {
@@ -149,7 +141,7 @@ proc blocks::write_units {units path} {
 # Top plate's fixed capacitance outside the array, in F
 proc blocks::fixed_cap {} {
     simulate benches/model/top_plate.sp top_plate
-    set path [file join [environment SIGNOFF_DIR] top_plate.txt]
+    set path [file join [waveform::environment SIGNOFF_DIR] top_plate.txt]
     set capacitance [value [values $path] fixed_cap $path]
     if {$capacitance <= 0 || $capacitance > 1e-12} {
         error "$path: fixed capacitance $capacitance F is out of range"
@@ -162,7 +154,7 @@ proc blocks::fixed_cap {} {
 # the model's offset, added to the difference, is its negative.
 proc blocks::comparator {} {
     simulate benches/model/comparator.sp comparator
-    set path [file join [environment SIGNOFF_DIR] comparator.txt]
+    set path [file join [waveform::environment SIGNOFF_DIR] comparator.txt]
     set values [values $path]
     set trip [value $values trip_v $path]
     set noise [value $values noise_v $path]

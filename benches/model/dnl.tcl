@@ -74,7 +74,7 @@ proc dnl::linearity {histogram} {
 proc dnl::main {} {
     variable hits
     variable first_code
-    set folder [blocks::environment SIGNOFF_DIR]
+    set folder [waveform::environment SIGNOFF_DIR]
     set vvp [file join $blocks::root build model dnl.vvp]
     if {![file exists $vvp]} {
         error "no $vvp; run make"

@@ -8,12 +8,12 @@ namespace eval model {
     variable root $blocks::root
 }
 
-# Events of an event table, as "start_ns amplitude forced" triples
-proc model::event_table {path} {
+# Events of a deck's event table, as "start_ns amplitude forced" triples
+proc model::event_table {folder file} {
     set events {}
-    foreach row [waveform::rows_named [waveform::read_rows $path] event $path 2] {
-        lassign $row start amplitude
-        lappend events [list [expr {$start * 1e9}] $amplitude [expr {$amplitude == 0}]]
+    foreach event [dict get [convert::table $folder $file] events] {
+        set amplitude [dict get $event amplitude]
+        lappend events [list [expr {[dict get $event start] * 1e9}] $amplitude [expr {$amplitude == 0}]]
     }
     return $events
 }
@@ -25,8 +25,8 @@ proc model::event_table {path} {
 # pulse and the top plate's lead over the input at each pulse's flag.
 proc model::holder_run {} {
     blocks::simulate benches/model/holder.sp holder
-    set folder [blocks::environment SIGNOFF_DIR]
-    set table [event_table [file join $folder holder_events.txt]]
+    set folder [waveform::environment SIGNOFF_DIR]
+    set table [event_table $folder holder_events.txt]
     set data [waveform::read_data [file join $folder holder_waveforms.txt] $waveform::columns]
     set events [waveform::events $data [waveform::supply]]
     waveform::expect_events $events 3 1
@@ -106,20 +106,15 @@ proc model::quadratic {xs ys} {
 # deck's own event table, so the model runs the transistor bench's sequence.
 proc model::transistor_run {} {
     blocks::simulate benches/convert.sp convert
-    set folder [blocks::environment SIGNOFF_DIR]
-    set events {}
-    foreach event [dict get [convert::table $folder] events] {
-        set amplitude [dict get $event amplitude]
-        lappend events [list [expr {[dict get $event start] * 1e9}] $amplitude [expr {$amplitude == 0}]]
-    }
+    set folder [waveform::environment SIGNOFF_DIR]
     set codes [lmap code [convert::codes $folder] {expr {round($code)}}]
-    return [list $events $codes]
+    return [list [event_table $folder convert_events.txt] $codes]
 }
 
 # Run the compiled model on a list of events
 proc model::run {events parameters name {extra {}}} {
     variable root
-    set folder [blocks::environment SIGNOFF_DIR]
+    set folder [waveform::environment SIGNOFF_DIR]
     set events_file [file join $folder $name.events]
     set text ""
     foreach event $events {
@@ -176,7 +171,7 @@ proc model::code_errors {events codes} {
 }
 
 proc model::main {} {
-    set folder [blocks::environment SIGNOFF_DIR]
+    set folder [waveform::environment SIGNOFF_DIR]
 
     # block runs at this corner
     set units [blocks::array_units]

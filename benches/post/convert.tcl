@@ -21,12 +21,12 @@ namespace eval convert {
     variable code_window 51
 }
 
-# Read the deck's event table
+# Read the deck's event table (convert_events.txt unless named)
 # Returns a dict with supply and events, a list of dicts with start and
 # amplitude in bench order. Exactly one event must have no amplitude (the
 # forced zero).
-proc convert::table {folder} {
-    set path [file join $folder convert_events.txt]
+proc convert::table {folder {file convert_events.txt}} {
+    set path [file join $folder $file]
     set rows [waveform::read_rows $path]
     set supplies [waveform::rows_named $rows supply $path 1]
     if {[llength $supplies] != 1} {
@@ -218,9 +218,7 @@ proc convert::report {result} {
             puts "event [dict get $row number]: code implausible against the zero code"
         }
     }
-    foreach {name value} [dict get $result figures] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures [dict get $result figures]
 }
 
 proc convert::main {arguments} {

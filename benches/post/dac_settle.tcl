@@ -135,9 +135,7 @@ proc dac_settle::report {result} {
     }
     puts [format "major carry: b9 rose in %.6g ns, b8 fell in %.6g ns" \
         [dict get $result rise_ns] [dict get $result fall_ns]]
-    foreach {name value} [dict get $result figures] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures [dict get $result figures]
 }
 
 proc dac_settle::main {arguments} {

@@ -93,9 +93,7 @@ proc holder_offset_case::main {arguments} {
         puts $line
     }
     puts [format "injection_mv = %.6g" $injected]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -53,9 +53,7 @@ proc late_pulse::report {lines figures} {
     foreach line $lines {
         puts $line
     }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures $figures
 }
 
 proc late_pulse::main {} {

@@ -149,9 +149,7 @@ proc peak_comparator_check::measure {data table} {
 
 proc peak_comparator_check::report {result} {
     puts "flag edges in total: [dict get $result flag_count]"
-    foreach {name value} [dict get $result figures] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures [dict get $result figures]
 }
 
 proc peak_comparator_check::main {arguments} {

@@ -119,9 +119,7 @@ proc peak_hold::report {result step} {
             puts "Pulse [dict get $row number]: vin still rises at the stop, so its true peak comes later."
         }
     }
-    foreach {name value} [dict get $result figures] {
-        puts [format "%s = %.4f" $name $value]
-    }
+    waveform::print_figures [dict get $result figures] %.4f
 }
 
 proc peak_hold::main {arguments} {

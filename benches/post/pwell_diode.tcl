@@ -142,9 +142,7 @@ proc pwell_diode::main {} {
     }
     set data [waveform::read_data [file join $folder pwell_diode_waveforms.txt] $columns]
     waveform::expect_end $data [dict get $table stop_time]
-    foreach {name value} [measure $table $data] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures [measure $table $data]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

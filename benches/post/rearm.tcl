@@ -56,9 +56,7 @@ proc rearm::main {} {
     foreach line $lines {
         puts $line
     }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -89,9 +89,7 @@ proc startup::report {result} {
     puts [format "startup: ib_holder final %.6g uA (fast ramp), %.6g uA (slow ramp), bias own current %.6g uA" \
         [expr {[dict get $result fast final] * 1e6}] [expr {[dict get $result slow final] * 1e6}] \
         [expr {[dict get $result own] * 1e6}]]
-    foreach {name value} [dict get $result figures] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waveform::print_figures [dict get $result figures]
 }
 
 proc startup::main {arguments} {

@@ -450,7 +450,7 @@ proc waveform::options {arguments names} {
 # Read the run's environment
 proc waveform::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set (run this script as the bench's post)"
+        error "$name is not set (run this script from signoff)"
     }
     return $::env($name)
 }
@@ -473,6 +473,13 @@ proc waveform::run_events {options} {
     set found [events $data $vdd]
     expect_events $found [dict get $options pulses] [dict get $options forced]
     return [list $data $found]
+}
+
+# Print figures as "name = number" from a list of name and value pairs
+proc waveform::print_figures {figures {form %.6g}} {
+    foreach {name value} $figures {
+        puts [format "%s = $form" $name $value]
+    }
 }
 
 # Time in ns for the printed tables

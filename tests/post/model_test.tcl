@@ -124,8 +124,9 @@ test "model: event tables" {
     puts $channel "supply 1.8"
     puts $channel "event 4e-07 0.2"
     puts $channel "event 1.4e-06 0"
+    puts $channel "event 1.9e-06 0.1"
     close $channel
-    set events [model::event_table $path]
+    set events [model::event_table $folder holder_events.txt]
     near_list [lindex $events 0] {400 0.2 0}
     near_list [lindex $events 1] {1400 0 1}
 }
