@@ -35,7 +35,8 @@ cload2 code2 0 5f
 cload1 code1 0 5f
 cload0 code0 0 5f
 
-.save v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track) v(xdut.dac5)
+.save v(pulse_source) v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track)
++ v(xdut.dac5) v(xdut.xholder.stop)
 .tran 0.1n 3150n 0 0.5n
 
 .control
@@ -45,8 +46,8 @@ run
 * write the waveforms for benches/post/peak_hold.tcl
 set wr_singlescale
 set wr_vecnames
-wrdata holder_waveforms.txt v(vin) v(xdut.top) v(peak) v(xdut.park)
-+ v(xdut.track) v(xdut.dac5)
+wrdata holder_waveforms.txt v(pulse_source) v(vin) v(xdut.top) v(peak)
++ v(xdut.park) v(xdut.track) v(xdut.dac5) v(xdut.xholder.stop)
 .endc
 
 .end

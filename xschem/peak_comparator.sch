@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 270 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l7 lab=ib}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l8 lab=vdd}
-T {3 units, 15 uA tail} 230 45 0 0 0.2 0.2 {}
+T {3 units, 14.9 uA at tt} 230 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MS L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 lab=s2}
@@ -26,7 +26,7 @@ T {second-stage load, 2.5 uA} 480 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l14 lab=d1}
-C {devices/lab_pin.sym} 730 0 0 0 {name=l15 lab=vin}
+C {devices/lab_pin.sym} 730 0 0 0 {name=l15 lab=g1}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l16 lab=vdd}
 T {equal pair, body at vdd for drain headroom at 0.2 V} 730 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -35,19 +35,19 @@ C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=o}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l19 lab=hold}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l20 lab=vdd}
 T {hold side, under 10 fF of gate} 980 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 0 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 0 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -30 0 0 {name=l21 lab=d1}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l22 lab=d1}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l24 lab=vss}
 T {diode} 1230 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=o}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=d1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
-T {half mirror leaves about 3.7 uA for MZ} -20 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=MZ L=0.35 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1:1 mirror, L = 1 for matching} -20 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=MZ L=1 W=5.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 170 0 0 {name=l29 lab=o}
 C {devices/lab_pin.sym} 230 200 0 0 {name=l30 lab=gz}
 C {devices/lab_pin.sym} 270 230 0 0 {name=l31 lab=vss}
@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 520 370 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l58 lab=delayed}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l59 lab=trackb}
 C {devices/lab_pin.sym} 520 400 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=MI4N L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=MI4N L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 370 0 0 {name=l61 lab=maskb}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l62 lab=delayed}
 C {devices/lab_pin.sym} 770 430 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 770 400 0 0 {name=l64 lab=vss}
-T {slow pair holds the mask until the kick has moved o} 730 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MI4P L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L = 4 holds the mask about 6 ns at ff_cold} 730 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MI4P L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l66 lab=maskb}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l67 lab=delayed}
@@ -167,6 +167,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1000 0 0 {name=CC model=cap_mim_m3_1 W=5 L
 C {devices/lab_pin.sym} 500 970 0 0 {name=l113 lab=o}
 C {devices/lab_pin.sym} 500 1030 0 0 {name=l114 lab=g2}
 T {stores the second-stage offset} 480 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 1000 0 0 {name=MF L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 970 0 0 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 730 1000 0 0 {name=l121 lab=ib}
+C {devices/lab_pin.sym} 770 1030 0 0 {name=l122 lab=o}
+C {devices/lab_pin.sym} 770 1000 0 0 {name=l123 lab=vdd}
+T {fixed 5.4 uA at tt, which MZ sinks once stored} 730 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MSWH L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l124 lab=g1}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l125 lab=track}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l126 lab=hold}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l127 lab=vss}
+T {pair sees hold on both gates while tracking} 980 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 1000 0 0 {name=MSWVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1270 970 0 0 {name=l128 lab=g1}
+C {devices/lab_pin.sym} 1230 1000 0 0 {name=l129 lab=trackb}
+C {devices/lab_pin.sym} 1270 1030 0 0 {name=l130 lab=vin}
+C {devices/lab_pin.sym} 1270 1000 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MSWVP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l132 lab=g1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l133 lab=track}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l134 lab=vin}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l135 lab=vdd}
 C {devices/ipin.sym} -400 -300 0 0 {name=p0 lab=vin}
 C {devices/ipin.sym} -400 -280 0 0 {name=p1 lab=hold}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=track}

@@ -51,7 +51,8 @@ cload0 code0 0 5f
 .csparam height1 = {height1}
 .csparam height2 = {height2}
 .csparam height3 = {height3}
-.save v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track) v(xdut.dac5)
+.save v(pulse_source) v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track)
++ v(xdut.dac5) v(xdut.xholder.stop)
 .tran 0.1n 2200n 0 0.5n
 
 .control
@@ -65,8 +66,8 @@ echo "event $&start3 $&height3" >> holder_events.txt
 echo "event $&force_time 0" >> holder_events.txt
 set wr_singlescale
 set wr_vecnames
-wrdata holder_waveforms.txt v(vin) v(xdut.top) v(peak) v(xdut.park)
-+ v(xdut.track) v(xdut.dac5)
+wrdata holder_waveforms.txt v(pulse_source) v(vin) v(xdut.top) v(peak)
++ v(xdut.park) v(xdut.track) v(xdut.dac5) v(xdut.xholder.stop)
 .endc
 
 .end

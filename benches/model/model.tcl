@@ -21,8 +21,9 @@ proc model::event_table {folder file} {
 # Holder run on the transistors
 # Returns its events, the held top plate of each event just before the b5
 # group is restored (where the model's holder stops too), each pulse's rise
-# from the switch opening to its peak, the top plate's lag behind the largest
-# pulse and the top plate's lead over the input at each pulse's flag.
+# at the source from the switch opening to its peak, the top plate's lag
+# behind the largest pulse and the top plate's lead over the input at each
+# pulse's flag.
 proc model::holder_run {} {
     blocks::simulate benches/model/holder.sp holder
     set folder [waveform::environment SIGNOFF_DIR]
@@ -33,6 +34,7 @@ proc model::holder_run {} {
     set times [dict get $data time]
     set vin [dict get $data v(vin)]
     set top [dict get $data v(xdut.top)]
+    set source [dict get $data v(pulse_source)]
 
     set held {}
     set rises {}
@@ -41,7 +43,7 @@ proc model::holder_run {} {
         set open [dict get $event open]
         lappend held [waveform::value_at $times $top [expr {[dict get $event restore] - $waveform::edge_margin}]]
         lassign [waveform::input_peak $data $event] input_peak
-        lappend rises [expr {$input_peak - [waveform::value_at $times $vin $open]}]
+        lappend rises [expr {$input_peak - [waveform::value_at $times $source $open]}]
         set flag [dict get $event flag]
         if {[llength $held] <= 3 && $flag ne ""} {
             lappend thresholds [expr {[waveform::value_at $times $top $flag] - [waveform::value_at $times $vin $flag]}]

@@ -12,19 +12,24 @@ namespace eval peak_comparator_check {
 
 # Read the deck's edge table
 # Returns a dict with pulses (start, track fall and track rise of each),
-# statics (track fall and rise on each slow ramp), ramp (start and top of the
-# trigger ramp) and guard (the guard time around each track edge).
+# statics (track fall and rise on each slow ramp), lifted and baseline (track
+# fall and rise of the ramps after storage at the baseline), ramp (start and
+# top of the trigger ramp) and guard (the guard time around each track edge).
 proc peak_comparator_check::edges {folder} {
     set path [file join $folder peak_comparator_edges.txt]
     set rows [waveform::read_rows $path]
     set pulses [waveform::rows_named $rows pulse $path 3]
     set statics [waveform::rows_named $rows static $path 2]
+    set lifted [waveform::rows_named $rows lifted $path 2]
+    set baseline [waveform::rows_named $rows baseline $path 2]
     set ramp [waveform::rows_named $rows ramp $path 2]
     set guard [waveform::rows_named $rows guard $path 1]
-    if {[llength $pulses] != 2 || [llength $statics] != 2 || [llength $ramp] != 1 || [llength $guard] != 1} {
-        error "results file $path must give two pulses, two statics, one ramp and one guard"
+    if {[llength $pulses] != 2 || [llength $statics] != 2 || [llength $lifted] != 1 || [llength $baseline] != 1
+        || [llength $ramp] != 1 || [llength $guard] != 1} {
+        error "results file $path must give two pulses, two statics, one lifted, one baseline, one ramp and one guard"
     }
-    return [dict create pulses $pulses statics $statics ramp [lindex $ramp 0] guard [lindex $guard 0 0]]
+    return [dict create pulses $pulses statics $statics lifted [lindex $lifted 0] baseline [lindex $baseline 0] \
+        ramp [lindex $ramp 0] guard [lindex $guard 0 0]]
 }
 
 # Rising flag edges, all of them and those inside the guard windows
@@ -77,6 +82,15 @@ proc peak_comparator_check::measure {data table} {
             "static ramp $number flag"]
         lappend statics [waveform::value_at $times $held $flag]
     }
+
+    # thresholds after storage at the baseline, read at 0.7 V and at 0.2 V
+    set stored {}
+    foreach name {lifted baseline} {
+        lassign [dict get $table $name] fall rise
+        set flag [edge $data v(peak) $half rise [expr {$fall + $guard}] [expr {$rise - $guard}] "$name ramp flag"]
+        lappend stored [expr {[waveform::value_at $times $held $flag] * 1e3}]
+    }
+    lassign $stored lifted baseline
 
     # flag on the two pulse tails against the static thresholds
     set thresholds {}
@@ -132,6 +146,8 @@ proc peak_comparator_check::measure {data table} {
     foreach value $thresholds {
         lappend figures threshold_mv $value
     }
+    lappend figures lifted_threshold_mv $lifted baseline_threshold_mv $baseline
+    lappend figures threshold_shift_mv [expr {$lifted - $baseline}]
     foreach value $delays {
         lappend figures flag_delay_ns $value
     }

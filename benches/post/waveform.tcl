@@ -1,15 +1,15 @@
 # Waveform measurement
 
 namespace eval waveform {
-    variable columns {time v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track) v(xdut.dac5)}
+    variable columns {time v(pulse_source) v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track)
+        v(xdut.dac5) v(xdut.xholder.stop)}
 
     # Take plain decimal numbers only. Tcl's own test also passes nan, inf and
     # hexadecimal, which ngspice never writes for a good value.
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # Levels are read this long before a logic edge. The park edge kicks vin
-    # by about a millivolt as it starts to rise, which is more than vin moves
-    # within nanoseconds of its peak.
+    # Levels are read this long before a logic edge, ahead of the kick that
+    # the edge couples into vin and the top plate.
     variable edge_margin 0.5e-9
 }
 
@@ -329,10 +329,11 @@ proc waveform::mean {values} {
 # Find the converter's events
 # An event runs from the switch opening (track falls) to its closing (track
 # rises) or to the end of the data. Each one must show the b5 group lowered,
-# park rising (the stop) and the group restored within it. A flag already high
-# as the switch opens counts as raised at the opening. Returns a list of dicts
-# with the keys open, end, lower, stop, restore and flag (empty where peak
-# never rises before the restore).
+# park rising, the holder's own stop rising (on its trip or on park) and the
+# group restored within it. A flag already high as the switch opens counts as
+# raised at the opening. Returns a list of dicts with the keys open, end,
+# lower, park, stop, restore and flag (empty where peak never rises before
+# the restore).
 proc waveform::events {data vdd} {
     set times [dict get $data time]
     set half [expr {$vdd / 2.0}]
@@ -347,7 +348,7 @@ proc waveform::events {data vdd} {
         }
         set label "event $number (switch open at [format %.2f [expr {$open * 1e9}]] ns)"
 
-        # group, stop and restore edges
+        # group, park, stop and restore edges
         # The logic may lower the group on the edge that opens the switch, and
         # dac5 can then cross a few picoseconds before track, so the lowering
         # is searched from 2 ns before the opening.
@@ -356,16 +357,20 @@ proc waveform::events {data vdd} {
         if {$lower eq ""} {
             error "$label: the b5 group is never lowered"
         }
-        set stop [first_crossing $times [dict get $data v(xdut.park)] $half rise $open $end]
+        set park [first_crossing $times [dict get $data v(xdut.park)] $half rise $open $end]
+        if {$park eq ""} {
+            error "$label: no park (park never rises)"
+        }
+        set stop [first_crossing $times [dict get $data v(xdut.xholder.stop)] $half rise $open $end]
         if {$stop eq ""} {
-            error "$label: no stop (park never rises)"
+            error "$label: no stop (the holder's stop never rises)"
         }
         set restore [first_crossing $times $dac5 $half rise $lower $end]
         if {$restore eq ""} {
             error "$label: no restore (the b5 group is never restored)"
         }
-        if {$restore < $stop} {
-            error "$label: the b5 group is restored before the stop"
+        if {$restore < $park} {
+            error "$label: the b5 group is restored before park rises"
         }
 
         # raw flag
@@ -376,26 +381,24 @@ proc waveform::events {data vdd} {
             set flag [first_crossing $times $peak $half rise $open $restore]
         }
 
-        lappend events [dict create open $open end $end lower $lower stop $stop \
-            restore $restore flag $flag]
+        lappend events [dict create open $open end $end lower $lower park $park \
+            stop $stop restore $restore flag $flag]
     }
     return $events
 }
 
 # Input peak of a pulse and its time
-# The window runs from the opening to just before the stop. A flag raised
-# before the input peaks stops the holder with vin still rising, and the
-# peak is then taken at the window's end, which understates how early the
-# flag came.
+# The peak is read on the ideal source ahead of the 300 Ohm, over the whole
+# event. vin carries the kicks of the switch and the park edge, and a flag
+# that stops the holder early must still be timed against the true peak.
 proc waveform::input_peak {data event} {
-    variable edge_margin
     set open [dict get $event open]
-    set end [expr {[dict get $event stop] - $edge_margin}]
-    if {$end <= $open} {
-        error "switch open at [format %.2f [expr {$open * 1e9}]] ns: the stop follows the opening too closely to read the input peak"
+    set end [dict get $event end]
+    lassign [maximum [dict get $data time] [dict get $data v(pulse_source)] $open $end] value time
+    if {$time >= $end} {
+        error "switch open at [format %.2f [expr {$open * 1e9}]] ns: the source still rises at the end of the event"
     }
-    lassign [maximum [dict get $data time] [dict get $data v(vin)] $open $end] value time
-    return [list $value $time [expr {$time >= $end}]]
+    return [list $value $time]
 }
 
 # Check the count of events against the deck

@@ -4,12 +4,14 @@
 set vdd 1.8
 set step 0.025
 set baseline 0.2
-set columns {time v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track) v(xdut.dac5)}
+set columns {time v(pulse_source) v(vin) v(xdut.top) v(peak) v(xdut.park) v(xdut.track)
+    v(xdut.dac5) v(xdut.xholder.stop)}
 
 # Start an empty waveform set
 proc new_waveforms {} {
     global waveforms
-    set waveforms [dict create vin {0.0 0.2} top {0.0 0.2} peak {} park {} track {} dac5 {}]
+    set waveforms [dict create source {0.0 0.2} vin {0.0 0.2} top {0.0 0.2} peak {} park {} \
+        track {} dac5 {} stop {}]
 }
 
 # Append breakpoints, times relative to start
@@ -30,13 +32,17 @@ proc add_edges {name start times} {
 
 # One pulse event
 # The switch opens at start, the group is lowered lower ns later (0 for the
-# same edge) and the input peaks at start + 50 ns. Hold, with the step added back, lies at_peak mV above
-# the input peak at the peak, rises linearly to at_stop mV at the stop, stays
-# there until the restore and lies restored mV above the peak once restored.
-# The park edge kicks vin 2 mV above the peak just before the stop, and the
-# switch closes at start + 200 ns, where vin kicks 0.1 V above the peak.
-# A flag of "open" is raised 5 ns before the switch opens. An empty flag or
-# lower, or park 0, leaves that edge out.
+# same edge) and the source peaks at start + 50 ns, rising and falling
+# linearly from and to the baseline at start + 150 ns. Hold follows 3 mV
+# below vin until the group is lowered. Hold, with the step added back,
+# lies at_peak mV above the source's peak at the peak, rises linearly to
+# at_stop mV at the park edge (stop), stays there until the restore and lies
+# restored mV above the peak once restored. The holder's stop rises at trip.
+# vin is the source with two kicks: the park edge lifts it 2 mV above the
+# peak just before the park edge, and the switch closes at start + 200 ns,
+# where vin jumps 0.1 V above the peak. A flag of "open" is raised 5 ns
+# before the switch opens. An empty flag, lower or trip, or park 0, leaves
+# that edge out. A park edge before the peak skips hold's point at the peak.
 proc pulse_event {start amplitude settings} {
     global step baseline
     set at_peak 1.0
@@ -47,24 +53,36 @@ proc pulse_event {start amplitude settings} {
     set restored 3.5
     set lower 20
     set park 1
+    set trip 58.5
     dict with settings {}
     set peak [expr {$baseline + $amplitude}]
-    set early [expr {$baseline + $amplitude * ($lower eq "" ? 20 : $lower) / 50.0}]
+    set source [list 0 $baseline 50 $peak 150 $baseline]
+    set early [expr {[level_at $source [expr {$lower eq "" ? 20 : $lower}]] - 0.003}]
     set parked [expr {$peak + $at_stop / 1e3 - $step}]
 
-    set falling [list [expr {$stop - 0.04}] [expr {$stop + 0.3}]]
-    set falling [lmap time $falling {expr {$peak - $amplitude * ($time - 50) / 100.0}}]
-    add_points vin $start [list 0 $baseline 50 $peak \
-        [expr {$stop - 0.04}] [lindex $falling 0] [expr {$stop - 0.03}] [expr {$peak + 0.002}] \
-        [expr {$stop + 0.3}] [lindex $falling 1] 150 $baseline 200.2 $baseline \
-        200.5 [expr {$peak + 0.1}] 201 $baseline]
+    add_points source $start $source
+    set kick [list [expr {$stop - 0.04}] [level_at $source [expr {$stop - 0.04}]] \
+        [expr {$stop - 0.03}] [expr {$peak + 0.002}] \
+        [expr {$stop + 0.3}] [level_at $source [expr {$stop + 0.3}]]]
+    set vin {}
+    foreach {time value} [lsort -real -stride 2 -index 0 [concat [lrange $source 0 3] $kick]] {
+        lappend vin $time $value
+    }
+    add_points vin $start [concat $vin 150 $baseline 200.2 $baseline 200.5 [expr {$peak + 0.1}] \
+        201 $baseline]
     set drop [expr {$lower eq "" ? 20 : $lower}]
-    add_points top $start [list 0 $baseline $drop $early [expr {$drop + 0.1}] [expr {$early - $step}] \
-        50 [expr {$peak + $at_peak / 1e3 - $step}] $stop $parked $restore $parked \
+    set top [list 0 [expr {$baseline - 0.003}] $drop $early [expr {$drop + 0.1}] [expr {$early - $step}]]
+    if {$stop > 50} {
+        lappend top 50 [expr {$peak + $at_peak / 1e3 - $step}]
+    }
+    add_points top $start [concat $top $stop $parked $restore $parked \
         [expr {$restore + 0.1}] [expr {$peak + $restored / 1e3}] \
         [expr {$restore + 20}] [expr {$peak + $restored / 1e3}] 200 $baseline]
 
     add_edges track $start {0 200}
+    if {$trip ne ""} {
+        add_edges stop $start [list $trip 200]
+    }
     if {$lower ne ""} {
         add_edges dac5 $start [list $lower $restore [expr {$restore + 20}] [expr {$restore + 36}]]
     }
@@ -79,15 +97,19 @@ proc pulse_event {start amplitude settings} {
 }
 
 # One forced event on a falling tail
-# The group is lowered on the edge that opens the switch. vin falls from
-# 0.205 V to 0.203 V over 200 ns. Hold, with the step added back, holds
-# 206.5 mV until the restore and 201.55 mV after it. The flag rises at
+# The group is lowered on the edge that opens the switch. vin and the
+# source fall from 0.205 V to 0.203 V over 200 ns. Hold lies 0.5 mV below
+# vin at start + 30 ns and 0.5 mV above it at start + 50 ns, so it passes vin
+# at start + 40 ns, and then holds 205 mV until the restore and 201.55 mV
+# after it. The holder's stop rises at start + 42.5 ns. The flag rises at
 # start + 80 ns and must be ignored. The data ends at start + 200 ns.
 proc forced_event {start {restore 140}} {
+    add_points source $start {-10 0.2 0 0.205 200 0.203}
     add_points vin $start {-10 0.2 0 0.205 200 0.203}
-    add_points top $start {-10 0.2 0 0.205 0.1 0.180 30 0.1815 140 0.1815
+    add_points top $start {-10 0.2 0 0.202 0.1 0.180 30 0.2042 50 0.2050 140 0.2050
         140.1 0.20155 200 0.20155}
     add_edges track $start {0}
+    add_edges stop $start {42.5}
     if {$restore ne ""} {
         add_edges dac5 $start {0 140 157}
     } else {
@@ -135,12 +157,14 @@ proc logic_points {high edges} {
 proc write_case {folder name end {dropped {}} {edits {}}} {
     global waveforms columns
     set signals [dict create \
+        v(pulse_source) [dict get $waveforms source] \
         v(vin) [dict get $waveforms vin] \
         v(xdut.top) [dict get $waveforms top] \
         v(peak) [logic_points 0 [dict get $waveforms peak]] \
         v(xdut.park) [logic_points 0 [dict get $waveforms park]] \
         v(xdut.track) [logic_points 1 [dict get $waveforms track]] \
-        v(xdut.dac5) [logic_points 1 [dict get $waveforms dac5]]]
+        v(xdut.dac5) [logic_points 1 [dict get $waveforms dac5]] \
+        v(xdut.xholder.stop) [logic_points 0 [dict get $waveforms stop]]]
     write_table $folder $name holder_waveforms.txt $signals $columns $end $dropped $edits
 }
 
@@ -199,7 +223,8 @@ proc write_table {folder name file signals columns end dropped edits} {
 }
 
 set pulse_one {amplitude 0.3 settings {}}
-set pulse_two {amplitude 0.2 settings {at_peak 1.2 at_stop 1.8 stop 65 restore 90 flag 2.5 restored 1.5 lower 0}}
+set pulse_two {amplitude 0.2 settings {at_peak 1.2 at_stop 1.8 stop 65 restore 90 flag 2.5 restored 1.5 lower 0
+    trip 63}}
 
 # A pulse's settings with one changed
 proc changed {pulse name value} {
@@ -231,8 +256,16 @@ write_case $folder holder_reversed 1200
 holder_case [changed $pulse_one flag open] $pulse_two
 write_case $folder flag_at_open 1200
 
+# flag and stop long before the source's peak: the flag 15 ns ahead, park
+# at start + 40 ns with hold 2 mV below vin, the holder's stop at
+# start + 38 ns, and vin falling through hold at start + 70.667 ns
+holder_case [dict create amplitude 0.3 settings {flag -15 stop 40 at_stop -37 trip 38}] $pulse_two
+write_case $folder early_flag 1200
+
 # missing edges
 holder_case $pulse_one [changed $pulse_two park 0]
+write_case $folder no_park 1200
+holder_case $pulse_one [changed $pulse_two trip {}]
 write_case $folder no_stop 1200
 holder_case $pulse_one $pulse_two {}
 write_case $folder no_restore 1200
@@ -240,6 +273,11 @@ holder_case $pulse_one [changed $pulse_two flag {}]
 write_case $folder no_flag 1200
 holder_case [changed $pulse_one lower {}] $pulse_two
 write_case $folder no_lower 1200
+
+# hold never passing vin: the second pulse held 85 mV below its peak
+holder_case $pulse_one [dict create amplitude 0.2 settings {at_peak -60 at_stop -60 stop 65 restore 90
+    flag 2.5 restored 1.5 lower 0 trip 63}]
+write_case $folder no_crossing 1200
 
 # data ending before the forced event's restored level is read
 holder_case $pulse_one $pulse_two
@@ -249,6 +287,10 @@ write_case $folder cut_short 1142
 holder_case $pulse_one $pulse_two
 write_case $folder missing_column 1200 {v(xdut.dac5)}
 write_case $folder garbled_field 1200 {} {20 3 1.80e+00x}
+write_case $folder missing_source 1200 {v(pulse_source)}
+write_case $folder missing_stop 1200 {v(xdut.xholder.stop)}
+write_case $folder garbled_source 1200 {} {20 1 2.0e-01x}
+write_case $folder garbled_stop 1200 {} {20 8 nan}
 write_case $folder short_row 1200 {} {20 6 drop}
 write_case $folder nan_value 1200 {} {20 2 nan}
 write_case $folder time_back 1200 {} {20 0 1.0000000000e-09}
@@ -554,34 +596,47 @@ stability_case $folder stability_missing_run [list $loop_one $loop_two] 1e9 {} {
 # trigger rises and 1 mV below it as it falls. The trigger also glitches at
 # 50 ns, before the first pulse. hold takes 1 and 1.5 fC at the static
 # track edges and 5 fC more at 2212 ns, outside the charge window. The
-# comparator draws 20 uA and a 100 uA, 1 ns triangle at 500 ns.
+# comparator draws 20 uA and a 100 uA, 1 ns triangle at 500 ns. After
+# storage at the baseline, the switch is open from 3300 to 3750 ns (lifted
+# to 0.7 V) and from 4000 to 4450 ns (left at 0.2 V). held rises at
+# 0.05 mV/ns from 3450 and 4150 ns, so the flags at 3578 and 4262 ns read
+# 6.4 and 5.6 mV, a shift of 0.8 mV.
 set comparator_columns {time v(vdd) v(peak) v(trig) v(held) v(above) v(guard) i(vsuppk) i(vhsense)}
 set comparator_peak {180 400 668.25 900 2310 2500 2815 3000}
+set comparator_stored {3578 3750 4262 4450}
+set comparator_edges {"pulse 1e-07 1.131e-07 4e-07" "pulse 6e-07 6.034e-07 9e-07"
+    "static 2.2e-06 2.5e-06" "static 2.7e-06 3e-06" "lifted 3.3e-06 3.75e-06" "baseline 4e-06 4.45e-06"
+    "ramp 1e-06 1.5e-06" "guard 5e-09"}
 
-proc comparator_case {folder name peak {end 3050} {dropped {}} {edits {}}} {
-    global comparator_columns
+proc comparator_case {folder name peak {end 4500} {dropped {}} {edits {}} {stored ""} {edges ""}} {
+    global comparator_columns comparator_stored comparator_edges
+    if {$stored eq ""} {
+        set stored $comparator_stored
+    }
+    if {$edges eq ""} {
+        set edges $comparator_edges
+    }
     set guard {}
-    foreach {fall rise} {113.1 400 603.4 900 2200 2500 2700 3000} {
+    foreach {fall rise} {113.1 400 603.4 900 2200 2500 2700 3000 3300 3750 4000 4450} {
         lappend guard [expr {$fall + 5}] [expr {$rise - 5}]
     }
     set guard_points {}
     foreach {time level} [logic_points 1 $guard] {
         lappend guard_points $time [expr {$level > 0 ? 1.0 : 0.0}]
     }
-    set signals [dict create v(vdd) {0 1.8 3050 1.8} v(peak) [logic_points 0 $peak] \
+    set signals [dict create v(vdd) {0 1.8 4500 1.8} v(peak) [logic_points 0 [concat $peak $stored]] \
         v(trig) [logic_points 0 {50 51 115 300 604 800 1260 1760}] \
         v(held) {0 0 150 0 200 0.010 400 0.020 401 0 650 0 700 0.020 900 0.030 901 0
-            2200 0 2420 0.011 2500 0.0125 2501 0 2700 0 2920 0.0132 3000 0.0144 3001 0} \
+            2200 0 2420 0.011 2500 0.0125 2501 0 2700 0 2920 0.0132 3000 0.0144 3001 0
+            3450 0 3750 0.015 3751 0 4150 0 4450 0.015 4451 0} \
         v(above) {0 -0.05 100 -0.05 110 -0.005 112 0.005 300 -0.05 600 -0.05 601 -0.01 603 0.01
             800 -0.05 1000 -0.05 1260 0.001 1500 0.03 1760 -0.001 2000 -0.03 2050 -0.05} \
         v(guard) $guard_points \
-        i(vsuppk) {0 -2e-5 499.5 -2e-5 500 -1.2e-4 500.5 -2e-5 3050 -2e-5} \
+        i(vsuppk) {0 -2e-5 499.5 -2e-5 500 -1.2e-4 500.5 -2e-5 4500 -2e-5} \
         i(vhsense) {0 0 2199.5 0 2200 -2e-6 2200.5 0 2211.5 0 2212 -1e-5 2212.5 0
             2699.5 0 2700 -3e-6 2700.5 0}]
     write_table $folder $name peak_comparator_waveforms.txt $signals $comparator_columns $end $dropped $edits
-    write_results $folder $name peak_comparator_edges.txt {"pulse 1e-07 1.131e-07 4e-07"
-        "pulse 6e-07 6.034e-07 9e-07" "static 2.2e-06 2.5e-06" "static 2.7e-06 3e-06"
-        "ramp 1e-06 1.5e-06" "guard 5e-09"}
+    write_results $folder $name peak_comparator_edges.txt $edges
 }
 
 # known answers
@@ -596,9 +651,22 @@ comparator_case $folder peak_comparator_no_flag [lreplace $comparator_peak 2 3]
 
 # broken runs
 comparator_case $folder peak_comparator_cut_short $comparator_peak 2800
-comparator_case $folder peak_comparator_missing_column $comparator_peak 3050 {i(vhsense)}
-comparator_case $folder peak_comparator_nan_value $comparator_peak 3050 {} {30 4 nan}
-comparator_case $folder peak_comparator_time_back $comparator_peak 3050 {} {30 0 1.0000000000e-09}
+comparator_case $folder peak_comparator_missing_column $comparator_peak 4500 {i(vhsense)}
+comparator_case $folder peak_comparator_nan_value $comparator_peak 4500 {} {30 4 nan}
+comparator_case $folder peak_comparator_time_back $comparator_peak 4500 {} {30 0 1.0000000000e-09}
+
+# lifted and baseline rows swapped in the edge table
+comparator_case $folder peak_comparator_swapped_store $comparator_peak 4500 {} {} {} \
+    [lreplace $comparator_edges 4 5 "lifted 4e-06 4.45e-06" "baseline 3.3e-06 3.75e-06"]
+
+# no flag on the lifted ramp before its switch closes
+comparator_case $folder peak_comparator_no_lifted_flag $comparator_peak 4500 {} {} {4262 4450}
+
+# run cut before the baseline ramp, lifted row missing, garbled baseline row
+comparator_case $folder peak_comparator_no_baseline $comparator_peak 4000
+comparator_case $folder peak_comparator_missing_lifted $comparator_peak 4500 {} {} {} [lreplace $comparator_edges 4 4]
+comparator_case $folder peak_comparator_garbled_store $comparator_peak 4500 {} {} {} \
+    [lreplace $comparator_edges 5 5 "baseline 4e-06 4.45e-O6"]
 
 # Synthetic latch trials, times in ns
 # Four trials of 16 ns, strobed at 8, 24, 40 and 56 ns, read 0.5 ns before

@@ -77,7 +77,13 @@ test "read_data: broken files fail" {
     set path [file join $cases garbled_field holder_waveforms.txt]
     fails {waveform::read_data $path $waveform::columns} "*line 23*not a number*"
     set path [file join $cases short_row holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*line 23: 6 fields*"
+    fails {waveform::read_data $path $waveform::columns} "*line 23: 8 fields*"
+    set path [file join $cases missing_source holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*no column v(pulse_source)*"
+    set path [file join $cases missing_stop holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*no column v(xdut.xholder.stop)*"
+    set path [file join $cases garbled_stop holder_waveforms.txt]
+    fails {waveform::read_data $path $waveform::columns} "*line 23*'nan' is not a number*"
     set path [file join $cases nan_value holder_waveforms.txt]
     fails {waveform::read_data $path $waveform::columns} "*'nan' is not a number*"
     set path [file join $cases time_back holder_waveforms.txt]
@@ -101,9 +107,9 @@ test "events: edges of the holder case" {
         error "found [llength $events] events"
     }
     set expected {
-        {open 100 end 300 lower 120 stop 160 restore 180 flag 155}
-        {open 600 end 800 lower 600 stop 665 restore 690 flag 652.5}
-        {open 1000 end 1200 lower 1000 stop 1100 restore 1140 flag 1080}
+        {open 100 end 300 lower 120 park 160 stop 158.5 restore 180 flag 155}
+        {open 600 end 800 lower 600 park 665 stop 663 restore 690 flag 652.5}
+        {open 1000 end 1200 lower 1000 park 1100 stop 1042.5 restore 1140 flag 1080}
     }
     foreach event $events wanted $expected {
         dict for {key value} $wanted {
@@ -112,26 +118,24 @@ test "events: edges of the holder case" {
     }
 }
 
-test "input_peak: ends before the park edge's kick" {
+test "input_peak: the source's peak, not vin's kick at park" {
     set data [waveform::read_data [file join $cases holder holder_waveforms.txt] $waveform::columns]
     set event [lindex [waveform::events $data 1.8] 0]
-    lassign [waveform::input_peak $data $event] value time rising
-    near $value 0.5
-    near [expr {$time * 1e9}] 150 1e-6
-    if {$rising} {
-        error "a falling input read as rising at the stop"
-    }
+    near_list [waveform::input_peak $data $event] {0.5 150e-9} 1e-12
 }
 
-test "input_peak: an input still rising at the stop" {
-    set data [dict create time {0 10e-9 20e-9} v(vin) {0.2 0.3 0.4}]
-    set event [dict create open 1e-9 stop 12e-9]
-    lassign [waveform::input_peak $data $event] value time rising
-    near [expr {$time * 1e9}] 11.5 1e-6
-    near $value 0.315
-    if {!$rising} {
-        error "a rising input not marked"
-    }
+test "input_peak: the source's peak after an early stop" {
+    set data [waveform::read_data [file join $cases early_flag holder_waveforms.txt] $waveform::columns]
+    set event [lindex [waveform::events $data 1.8] 0]
+    near [expr {[dict get $event park] * 1e9}] 140 1e-6
+    near_list [waveform::input_peak $data $event] {0.5 150e-9} 1e-12
+}
+
+test "input_peak: a source still rising at the event's end fails" {
+    set data [dict create time {0 10e-9 20e-9} v(pulse_source) {0.2 0.3 0.4}]
+    fails {waveform::input_peak $data [dict create open 1e-9 end 12e-9]} "*still rises at the end*"
+    dict set data v(pulse_source) {0.2 0.4 0.3}
+    near_list [waveform::input_peak $data [dict create open 1e-9 end 12e-9]] {0.4 10e-9} 1e-12
 }
 
 test "crossings: either direction and the last one" {
