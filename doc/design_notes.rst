@@ -765,3 +765,143 @@ Crossed comparator fault read as a crash
    the wrong trial before it, so no rising edge could be timed. A wrong
    decision in any trial now gives the wrong-decision figure (1e6 ns) for
    every timed trial, and the fault fails latch_decision at every corner.
+
+Holder measurement
+------------------
+
+Input peak cut off at the stop
+   ``peak_hold`` and ``peak_flag`` took the input peak on vin from the
+   switch opening to 0.5 ns before park rose, to stay clear of park's kick on
+   vin. A flag raised before the peak parks the holder while vin still
+   rises, so the peak was read at the window's end. At ff_hot in mismatch
+   sample 6 the flag read about -0.6 ns against a source peak that came 2.1
+   to 3.75 ns later. The decks now save the ideal source ahead of the
+   300 Ohm (``v(pulse_source)``), which carries none of the switch's or
+   park's kicks, and the peak is its maximum from the opening to the switch
+   closing. A source still rising at the event's end fails the run. On today's holder the figures moved by at most 0.02 mV and
+   not at all in time (``peak_hold`` and ``peak_flag``, tt, schematic),
+   because every flag there follows the peak.
+
+Flag charge counted the turn-off step or not
+   ``flag_spread_mv`` was hold at the raw flag less hold at the input peak.
+   Whether the 3.7 to 4.5 mV turn-off step fell inside that interval
+   depended on whether the flag came before or after the crossing detector's
+   stop, and this bookkeeping made up 4.5 of the 6.0 mV at tt. The figure is
+   now ``hold_max_spread_mv``, the spread over the pulses of hold's maximum
+   (b5 step added back while the group is lowered) from the opening to 0.5 ns
+   before the restore, less the source's peak: 3.15 mV at tt on today's
+   holder. Samples in the first 0.5 ns after the group falls are left out,
+   because the step is already added there while the top plate is still on
+   its way down.
+
+Crossing taken from park's kick
+   The crossing of hold through vin is searched on the raw top plate from
+   5 ns after the opening (the trip's reset) to 0.5 ns before the restore,
+   whose step lifts the top plate past vin on every event. Park's edge pulls
+   vin down by up to 27 mV for about 1 ns. It lifted hold above vin on the
+   forced event (``peak_hold``, tt and ss_hot, schematic), after the turn-off
+   step had left hold below vin.
+   Only the first crossing counts, so a holder that has already stopped is
+   read correctly. A holder still running at park whose hold first passes vin
+   on that edge would read as a stop within picoseconds of its crossing, so
+   the script refuses that event instead.
+
+Peak comparator
+---------------
+
+Threshold lost at 0.7 V after storage at the baseline
+   With the 1:2 mirror the nulling current was I2 - I1/2, so any tail
+   current lost at a higher common mode became threshold. Stored at 0.2 V
+   and read at 0.7 V, the threshold fell from 5.53 to -4.54 mV at ss_cold
+   with low passives (tail 16.2 uA at 0.2 V, 14.9 uA at 0.7 V, 14.0 uA at
+   0.75 V). The mirror is now 1:1 and a fixed source (MF, one bias unit)
+   supplies the nulling current, so the stored balance no longer depends on
+   the tail. The shift from 0.2 to 0.7 V is now -0.20 to +0.37 mV at the
+   five corners and the six crossings (``peak_comparator_check``,
+   threshold_shift_mv, schematic).
+
+Wider tail devices slowed the flag
+   Tail units of W 16, L 2 cut the tail's loss at 0.75 V to 2.9 % at
+   ss_cold with low passives, but their gate-drain coupling moved ``ib``
+   by several millivolts on each pulse edge and slowed its recovery, and the
+   0.5 V pulse's threshold rose to 16.3 mV at tt. The tail units stay at
+   W 2, L 1.
+
+Leading edge stored as offset
+   The pulse's leading edge reached the pair before ``track`` fell. Hold
+   lags vin by up to 20 mV there, and in the 3.4 ns before the switches
+   opened the nulling loop moved gz by 2.3 to 2.8 mV, which cancelled most of
+   the kick. This, not the passives, made the 0.5 V pulse flag 3.8 to
+   16.3 ns before the static threshold crossing at the slow crossings.
+   A faster store switch (lvt, W 1) only halved the error. The vin-side gate
+   of the pair is now switched to hold while ``track`` is high (MSWH) and to
+   vin while it is low (MSWVN, MSWVP), so both stages store with the pair at
+   zero difference. The 0.5 V pulse then flags 4.2 to 6.3 ns after the
+   static crossing at every corner and crossing.
+
+Flag latency after the fix
+   Without the leading-edge error the comparator's own latency shows. The
+   first stage settles with about 3.6 ns (176 kOhm against 20 fF at o, tt),
+   and the second stage needs about 2.5 ns to lift s2 to the inverter. The
+   0.1 V pulse reads 8.1 mV at tt against 6.6 mV before, and the 0.5 V pulse
+   13.7 mV against 8.0 mV. A fourth tail unit takes 0.4 to 0.6 ns off, for
+   5 uA more supply, and was not taken. Longer second-stage devices and a
+   stronger inverter skew made the flag slower.
+
+Nulling current spread
+   With the 1:1 mirror the nulling current spread with 0.90 uA sigma at tt
+   (ten seeds), mostly from the mirror, and the threshold with 0.70 mV. The
+   mirror is now W 8, L 1 and MZ W 5.33, L 1 at the same current density, so
+   o and d1 sit within 5 mV of each other. The threshold spreads with
+   0.35 mV sigma over ten seeds at tt. A mirror of W 4, L 1 matched as well
+   but put o and d1 at different levels, and at ff_hot the pair's drains,
+   only 0.27 V below the tail at 0.2 V, then shifted the threshold by
+   1.13 mV between 0.2 and 0.7 V.
+
+False flag after the switches open
+   With the slower first stage, the store switches' charge pulled s2 high
+   for up to 4.3 ns after ``track`` fell at ff_cold, past the mask. The
+   mask inverter is now L = 4, which holds the mask 6.0 ns at ff_cold and
+   10.4 ns at ss_cold.
+
+
+Crossing trip and holder offset
+-------------------------------
+
+The crossing trip now takes its decision from the sign of the Miller current. That current flows through the nulling resistor RZ (15.6 kOhm, measured at tt), so the voltage across RZ changes sign where the first stage balances. A resistor-loaded sense pair (MTA, MTB) reads it, a second stage and a push-pull output square it up, and two latches decide. The charged latch is set by a charging report after the opening, and the trip latch is set by a stopping report only once charged and armed. The arming delay (5 uA into CDL) arms the trip 7 ns after the opening at tt. The trip holds until park or ready and does not re-arm within an event. An early version took "charging" from the sense output's reset level and latched the trip 5 ns after the opening on a falling anode, so the output now reads stopping while inactive.
+
+A sense resistor in series with the first stage's output (RS1, 16 to 20 kOhm with clamp diodes) was tried first. Its pole with the output node (about 50 fF) cost 11 to 17 degrees of phase margin at 300 uA, so the sensor moved to RZ, which costs about 5 degrees through the sense pair's gates. An auto-zeroed sense stage was also tried and dropped: the idle loop follows the pulse's leading edge, so the first stage is not balanced when the switch opens and the stored zero was 16 mV of RZ voltage off.
+
+The trip delay from hold passing vin to the stop is 4.5 to 5.2 ns at tt in a standalone holder deck (0.1 and 0.5 V pulses, schematic), against 5.6 to 6.3 ns before and the 1.5 ns row. About 1.5 ns of it is the first stage's own lag (its output current trails the input error by 1.5 ns at tt, from an ac run of the first stage), 0.8 to 1 ns the OTA's systematic offset (hold 0.5 to 1.8 mV above vin at balance, depending on the mirror sizing), 1.3 ns the sense comparator and 0.45 ns the latches and the stop inverters. Attempts at the row: diode-loaded sense pair with cross-coupling (3.9 ns), larger sense tail (3.0 ns at tt, 2.8 ns on 0.5 V), resistor-loaded three-stage sense (4.5 ns with the RZ input). The row stays missed, and the comparator alone can not meet it while the first stage lags by 1.5 ns.
+
+Sizing the OTA for 1.4 mV sigma costs phase margin at 300 uA. With the kit's coefficients (pfet_01v8_lvt 10.9 mV um, nfet_01v8 3.36 mV um) the lvt mirror (8 x 1, gm 0.13 to 0.16 mS against 0.28 mS for the pair) and the sinks (gm 0.46 mS) dominate, not the pair. The figures (holder_offset, tt, ten seeds, 0.45 V and 1 uA):
+
+========================================  ==============  ================
+Pair, sinks, mirror                        Offset sigma    Phase margin, tt
+========================================  ==============  ================
+32 x 0.5, 16 x 1, 8 x 1 (before)           5.17 mV         62 deg
+64 x 1.5, 32 x 3, 8 x 1                    2.88 mV         51.5 deg
+64 x 1.5, 32 x 3, 4 x 2                    2.15 mV         47.1 deg
+96 x 2, 32 x 3, 6 x 1.5                    2.09 mV         41.2 deg
+80 x 1.5, 36 x 4.5, 4 x 2                  1.58 mV         42.0 deg (49.1 with RS6 L = 10)
+128 x 2.5, 36 x 4.5, 3 x 3                 1.21 mV         25.0 deg
+========================================  ==============  ================
+
+The large pair costs phase through its tail node, whose gate-to-body and well capacitance ties to the pair's shared body on the tail and delays the first stage's output (ac run of the first stage: 1.36 ns against 0.58 ns). A cascode on the pair drains did not help. RS6 at L = 7 gives back about 3 degrees at ff_hot. A regular pfet mirror does not fit, because its Vsg at W/L 2 is 1.67 V at tt. With 80 x 1.5, 36 x 4.5, 4 x 2 and RS6 at L = 10 the 0.5 V pulse overshot its peak by 40 mV at tt, so that point is not usable without more work.
+
+The chosen point was 64 x 1.5, 32 x 3, 8 x 1, MGF W = 8, RS6 L = 7: offset 2.88 mV sigma (ten offsets -0.77, 0.27, 1.24, 6.01, 1.77, -1.43, 2.33, 5.39, 0.63, -3.29 mV, mean 1.21 mV), phase margin 55.4 deg at tt, 46.3 at ff_hot, 47.9 at ff_cold, 60.2 at ss_hot, 66.6 at ss_cold (stability, schematic, hold at 0.45 V only). Before the change the ten offsets were -2.24, -3.19, 1.33, 7.68, 4.79, -4.03, 0.69, 8.47, 1.23, -7.55 mV (sigma 5.17 mV). The 1.4 mV row stays missed after the recorded attempts.
+
+Crossing trip not landed
+   A trip on the drop that the first stage's output current makes across a
+   48-square res_high_po in series with stage1, latched once the first stage
+   has reported charging and an arming ramp has run out, stopped the holder
+   3.2 to 3.8 ns after hold passed vin at tt and 2.9 to 4.4 ns over the
+   corners (``peak_hold``, schematic), against 5.6 to 6.3 ns for the
+   crossing detector. Peak-hold error was -1.75 to +0.80 mV at tt and
+   -2.50 mV at ss_hot, but the 0.1 V pulse's code error at ss_hot went from
+   -5.0 to -6 LSB (``convert``, schematic), because the forced event then
+   held 1.6 mV above the pulses. The trip is therefore not in the landed
+   holder. Sizing the OTA for offset (pair 64 x 1, sinks 32 x 4) gave
+   2.3 mV sigma over ten seeds at tt but 34.6 degrees at ff_hot, and pair
+   48 x 1 with a 40-square nulling resistor gave 2.56 mV and 45.8 degrees
+   but overshot by up to 28 mV at the stop on the 0.5 V pulse.
