@@ -72,22 +72,19 @@ test "read_data: reads the columns of a case" {
 }
 
 test "read_data: broken files fail" {
-    set path [file join $cases missing_column holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*no column v(xdut.dac5)*"
-    set path [file join $cases garbled_field holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*line 23*not a number*"
-    set path [file join $cases short_row holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*line 23: 8 fields*"
-    set path [file join $cases missing_source holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*no column v(pulse_source)*"
-    set path [file join $cases missing_stop holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*no column v(xdut.xholder.stop)*"
-    set path [file join $cases garbled_stop holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*line 23*'nan' is not a number*"
-    set path [file join $cases nan_value holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*'nan' is not a number*"
-    set path [file join $cases time_back holder_waveforms.txt]
-    fails {waveform::read_data $path $waveform::columns} "*time goes back*"
+    foreach {name pattern} {
+        missing_column "*no column v(xdut.dac5)*"
+        garbled_field "*line 23*not a number*"
+        short_row "*line 23: 8 fields*"
+        missing_source "*no column v(pulse_source)*"
+        missing_stop "*no column v(xdut.xholder.stop)*"
+        garbled_stop "*line 23*'nan' is not a number*"
+        nan_value "*'nan' is not a number*"
+        time_back "*time goes back*"
+    } {
+        set path [file join $cases $name holder_waveforms.txt]
+        fails {waveform::read_data $path $waveform::columns} $pattern
+    }
     fails {waveform::read_data [file join $cases absent holder_waveforms.txt] $waveform::columns} "no data file*"
 }
 
