@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 lab=s2}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l11 lab=ib}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 lab=vdd}
-T {second-stage load, 2.5 uA} 480 45 0 0 0.2 0.2 {}
+T {second-stage load, 3.2 uA at tt} 480 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l14 lab=d1}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=o}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l19 lab=hold}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l20 lab=vdd}
-T {hold side, under 10 fF of gate} 980 45 0 0 0.2 0.2 {}
+T {hold side, 7.3 fF of gate at tt} 980 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 0 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -30 0 0 {name=l21 lab=d1}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l22 lab=d1}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 770 970 0 0 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 730 1000 0 0 {name=l121 lab=ib}
 C {devices/lab_pin.sym} 770 1030 0 0 {name=l122 lab=o}
 C {devices/lab_pin.sym} 770 1000 0 0 {name=l123 lab=vdd}
-T {fixed 5.4 uA at tt, which MZ sinks once stored} 730 1045 0 0 0.2 0.2 {}
+T {fixed 5.0 uA at tt, which MZ sinks once stored} 730 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MSWH L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l124 lab=g1}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l125 lab=track}

@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1020 280 0 0 {name=l61 lab=tail_top}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l64 lab=vdd}
-T {tail, 13 x 5 uA, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
+T {tail, 48.9 uA at tt, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l66 lab=park}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l69 lab=fold1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l70 lab=gate1}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l71 lab=tail}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l72 lab=tail}
-T {lvt pair works down to 0.2 V inputs} -20 545 0 0 0.2 0.2 {}
+T {lvt pair, 24.4 uA each at tt, gm/Id 12.2, works down to 0.2 V inputs} -20 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 500 0 0 {name=M2 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l73 lab=fold2}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l74 lab=vin}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l77 lab=fold1}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l78 lab=nb}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}
-T {fold sinks, 8 x 5 uA each, so the first stage draws twice this whatever the tail} 380 545 0 0 0.2 0.2 {}
+T {fold sinks, 42.5 uA each at tt, 18 uA left in each cascode branch} 380 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MS2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l81 lab=fold2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l82 lab=nb}
@@ -158,24 +158,24 @@ C {devices/lab_pin.sym} 220 780 0 0 {name=l105 lab=anode}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l106 lab=stage1}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l107 lab=source6}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l108 lab=vdd}
-T {class-AB pull-up, sized for 300 uA at ss and 1.7 V} 180 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 750 0 0 {name=RS6 W=5.73 L=5 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {class-AB pull-up, 43 uA at tt with 10 uA drawn, sized for 300 uA at ss and 1.7 V} 180 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 750 0 0 {name=RS6 W=5.73 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 720 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1200 780 0 0 {name=l110 lab=source6}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l111 lab=vss}
-T {caps the M6 transconductance at 300 uA so the loop keeps its margin} 1180 795 0 0 0.2 0.2 {}
+T {light degeneration, L = 1: more pull-up drive to catch the pulse up, phase margin 49.9 deg at ff_cold} 1180 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l112 lab=anode}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l113 lab=nb}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l115 lab=vss}
-T {anode sink while parked, below the follower current} 380 795 0 0 0.2 0.2 {}
+T {anode sink, 5.1 uA at tt, below the follower current} 380 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=M7B L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 720 0 0 {name=l116 lab=anode}
 C {devices/lab_pin.sym} 1380 750 0 0 {name=l117 lab=nb}
 C {devices/lab_pin.sym} 1420 780 0 0 {name=l118 lab=sink_low}
 C {devices/lab_pin.sym} 1420 750 0 0 {name=l119 lab=vss}
-T {extra anode sink while active sets the M6 transconductance near the peak} 1380 795 0 0 0.2 0.2 {}
+T {extra anode sink while active, 28 uA at tt, sets the M6 transconductance near the peak} 1380 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M7S L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l120 lab=sink_low}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=l121 lab=park_b}
@@ -213,13 +213,13 @@ C {devices/lab_pin.sym} 20 1030 0 0 {name=l141 lab=follow}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l142 lab=ib}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l144 lab=vdd}
-T {follower source, above the parked anode sink} -20 1045 0 0 0.2 0.2 {}
+T {follower source, 30 uA at tt, above the parked anode sink} -20 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MF1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l146 lab=hold}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l147 lab=follow}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l148 lab=follow}
-T {hold follower} 180 1045 0 0 0.2 0.2 {}
+T {hold follower, 60 uA at tt while active} 180 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MF3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l149 lab=anode}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l150 lab=anode}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 1020 1030 0 0 {name=l161 lab=follow_extra}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l162 lab=ib}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l164 lab=vdd}
-T {extra follower current while active, matches M7B} 980 1045 0 0 0.2 0.2 {}
+T {extra follower current while active, 30 uA at tt, matches M7B} 980 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MFS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l165 lab=follow}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l166 lab=park}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 820 1220 0 0 {name=l183 lab=anode}
 C {devices/lab_pin.sym} 780 1250 0 0 {name=l184 lab=anode}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l185 lab=hold}
 C {devices/lab_pin.sym} 820 1250 0 0 {name=l186 lab=hold}
-T {pass device, own p-well in deep n-well, W = 40 keeps Vgs low enough for 300 uA at 1.7 V} 780 1295 0 0 0.2 0.2 {}
+T {pass device, own p-well in deep n-well, W = 40 keeps Vgs low enough for 300 uA at 1.7 V; gm/Id 23 at 10 uA, tt} 780 1295 0 0 0.2 0.2 {}
 T {The p-well to deep n-well junction under MP (about 20 fF to vdd) stands in the wire-load file
 as a capacitor, because the kit's pw2dn model resolves its current only to microamperes.} 980 1295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1200 1250 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=72 perim=34 spiceprefix=X}
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l191 lab=cross_top}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l192 lab=ib}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l194 lab=vdd}
-T {tail 16 x 5 uA, drawn only from the switch opening to the stop} -20 1545 0 0 0.2 0.2 {}
+T {tail, 59 uA at tt, drawn only from the switch opening to the stop} -20 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MXTS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l195 lab=cross_tail}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l196 lab=active_b}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 420 1530 0 0 {name=l199 lab=cross_a}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l200 lab=vin}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l201 lab=cross_tail}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l202 lab=vdd}
-T {wide lvt pair, bodies on vdd for drain headroom at a 0.2 V input} 380 1545 0 0 0.2 0.2 {}
+T {lvt pair, 30 uA each at tt, gm/Id 10, bodies on vdd for drain headroom at a 0.2 V input} 380 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=MXB L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l203 lab=cross_b}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l204 lab=hold}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 1820 1470 0 0 {name=l227 lab=cross}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l228 lab=cross_b}
 C {devices/lab_pin.sym} 1820 1530 0 0 {name=l229 lab=vss}
 C {devices/lab_pin.sym} 1820 1500 0 0 {name=l230 lab=vss}
-T {output branches at half the input current} 1780 1545 0 0 0.2 0.2 {}
+T {output branches, 15 uA at tt, 0.86 of the diode current} 1780 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MXR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l231 lab=cross}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l232 lab=active_b}
