@@ -46,19 +46,23 @@ save v(hold) v(fb)
 set wr_singlescale
 set wr_vecnames
 
-* write the loop gain at each pass device current for benches/post/stability.tcl
+* write the loop gain at each input level and pass device current for
+* benches/post/stability.tcl; hold at 0.7 V is the pair's least headroom
 echo "sweep $&fstart $&fstop" > stability_runs.txt
 let run = 0
-foreach current 10e-6 300e-6
-  alter iload dc = $current
-  ac dec 40 $&fstart $&fstop
-  let run = run + 1
-  let loop = -v(hold)/v(fb)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  echo "run $&run $current" >> stability_runs.txt
-  wrdata stability_{$&run}.txt loop_db loop_phase
-  destroy all
+foreach level 0.45 0.7
+  alter vsrc dc = $level
+  foreach current 10e-6 300e-6
+    alter iload dc = $current
+    ac dec 40 $&fstart $&fstop
+    let run = run + 1
+    let loop = -v(hold)/v(fb)
+    let loop_db = db(loop)
+    let loop_phase = 180/pi*cph(loop)
+    echo "run $&run $current $level" >> stability_runs.txt
+    wrdata stability_{$&run}.txt loop_db loop_phase
+    destroy all
+  end
 end
 .endc
 .end

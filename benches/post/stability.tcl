@@ -8,8 +8,8 @@ namespace eval stability {
 
 # Read the deck's runs
 # Returns a dict with sweep (its first and last frequency) and runs, a list
-# of dicts with run (the number in the data file's name) and current (the
-# pass device current), in run order.
+# of dicts with run (the number in the data file's name), current (the
+# pass device current) and level (the input level), in run order.
 proc stability::runs {folder} {
     set path [file join $folder stability_runs.txt]
     set rows [waveform::read_rows $path]
@@ -18,12 +18,12 @@ proc stability::runs {folder} {
         error "results file $path must give the sweep once"
     }
     set runs {}
-    foreach row [waveform::rows_named $rows run $path 2] {
-        lassign $row run current
+    foreach row [waveform::rows_named $rows run $path 3] {
+        lassign $row run current level
         if {![string is digit -strict $run]} {
             error "results file $path: run $run is not a whole number"
         }
-        lappend runs [dict create run $run current $current]
+        lappend runs [dict create run $run current $current level $level]
     }
     if {[llength $runs] == 0} {
         error "results file $path lists no run"
@@ -67,12 +67,12 @@ proc stability::main {arguments} {
         set data [waveform::read_data $path $stability::columns frequency]
         expect_sweep $data [dict get $table sweep] $path
         if {[catch {margins $data} result]} {
-            error "pass device at [format %.4g [expr {[dict get $run current] * 1e6}]] uA: $result"
+            error "pass device at [format %.4g [expr {[dict get $run current] * 1e6}]] uA, input at [dict get $run level] V: $result"
         }
         lappend rows [dict merge $run $result]
     }
     foreach row $rows {
-        puts [format "pass device at %.4g uA" [expr {[dict get $row current] * 1e6}]]
+        puts [format "pass device at %.4g uA, input at %s V" [expr {[dict get $row current] * 1e6}] [dict get $row level]]
         foreach name {dc_gain_db unity_gain_mhz phase_margin_deg} {
             puts [format "%s = %.6g" $name [dict get $row $name]]
         }

@@ -559,7 +559,7 @@ set stability_columns {frequency loop_db loop_phase}
 set loop_one {loop_db {10 72 1e6 40 1e7 5 2e7 -5 1e9 -60} loop_phase {10 -0.1 1e6 -90 1e7 -100 2e7 -120 1e9 -250}}
 set loop_two {loop_db {10 64 1e6 35 3e7 10 5e7 -10 1e9 -50} loop_phase {10 -0.2 1e6 -95 3e7 -120 5e7 -140 1e9 -260}}
 
-proc stability_case {folder name loops {end 1e9} {dropped {}} {edits {}} {runs {"sweep 10 1e9" "run 1 10e-6" "run 2 300e-6"}}} {
+proc stability_case {folder name loops {end 1e9} {dropped {}} {edits {}} {runs {"sweep 10 1e9" "run 1 10e-6 0.45" "run 2 300e-6 0.45"}}} {
     global stability_columns
     set number 0
     foreach loop $loops {
@@ -581,7 +581,7 @@ stability_case $folder stability_cut_short [list $loop_one $loop_two] 1e8
 stability_case $folder stability_missing_column [list $loop_one $loop_two] 1e9 {loop_phase}
 stability_case $folder stability_nan_value [list $loop_one $loop_two] 1e9 {} {2 1 nan}
 stability_case $folder stability_frequency_back [list $loop_one $loop_two] 1e9 {} {2 0 1.0000000000e+00}
-stability_case $folder stability_missing_run [list $loop_one $loop_two] 1e9 {} {} {"sweep 10 1e9" "run 1 10e-6" "run 2 300e-6" "run 3 1e-3"}
+stability_case $folder stability_missing_run [list $loop_one $loop_two] 1e9 {} {} {"sweep 10 1e9" "run 1 10e-6 0.45" "run 2 300e-6 0.45" "run 3 1e-3 0.45"}
 
 # Synthetic comparator waveforms, times in ns
 # Pulses start at 100 and 600 ns with the switch open from 113.1 to 400 ns

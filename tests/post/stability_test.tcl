@@ -18,7 +18,7 @@ test "stability: margins of one run" {
 }
 
 test "stability: a loop that never falls through 0 dB fails" {
-    refuses stability.tcl [file join $cases stability_no_unity] {} "pass device at 300 uA: the loop gain never falls through 0 dB"
+    refuses stability.tcl [file join $cases stability_no_unity] {} "pass device at 300 uA, input at 0.45 V: the loop gain never falls through 0 dB"
 }
 
 test "stability: missing, truncated and broken runs fail" {
