@@ -29,6 +29,11 @@ cpeak peak 0 5f
 * sees hold below vin and leaves the output stage running. Without the shift
 * the loop has no operating point with the pass device on.
 vshift hold_shift hold dc 10m
+* The crossing detector's output is held low with a bench-only source, as in
+* holder_offset. Without it, at ss, 1.7 V, -20 C with low passives and the
+* input at 0.7 V, the loop gain at 10 uA stayed at -8.8 dB at every
+* frequency: the output stage was parked, as a tripped detector parks it.
+vclear xhold.cross 0 0
 lbreak hold_shift fb 1g
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1

@@ -10,23 +10,30 @@ come from schematic simulation unless stated otherwise.
 How the holder stops
 --------------------
 
-The holder tracks the rising pulse through the pass device and must stop
-charging the array as soon as the top plate passes the input. Three
-mechanisms do this, in the order in which they act.
+The holder is a two-stage Miller OTA (folded-cascode first stage, class-AB
+pull-up M6 as the second) that drives the array through the diode-connected
+lvt pass device MP. Hold follows a rising pulse with a lag, catches up near
+the peak, and must stop charging as soon as it passes the input. Three
+mechanisms stop it, in the order in which they act.
 
 Crossing detector
    A small comparator inside the holder (devices MX* in ``peak_holder``)
    compares hold with vin while the holder is active. Its lvt PMOS pair
-   (16 x 0.5 um, bodies on vdd) works into diode loads with a 0.7 x
-   cross-coupled pair, and a mirror turns the difference into ``cross``.
-   MXDB is 3 % narrower than MXDA, which lifts the trip to between -1.9 mV
-   (ff_hot) and +1.0 mV (ss_cold) from the crossing, measured by a DC sweep
-   of the detector alone at 0.2, 0.45 and 0.7 V. When ``cross`` rises, the stop gate pulls
-   stage1 to vdd and opens the Miller branch, as ``park`` does, so the anode
-   falls to the follower's clamp and the pass device turns off within about
-   2 ns. A 5 uA hysteresis current then holds the stop through the 3 to 5 mV
-   turn-off step that the falling anode couples into hold. The detector
-   draws 80 uA, but only from the switch opening to the stop.
+   (16 x 0.5 um, bodies on vdd, 30 uA each at tt) works into diode loads
+   with a 0.7 x cross-coupled pair, and a mirror turns the difference into
+   ``cross``. MXDB is 3 % narrower than MXDA, which lifts the trip to
+   between -1.9 mV (ff_hot) and +1.0 mV (ss_cold) from the crossing,
+   measured by a DC sweep of the detector alone at 0.2, 0.45 and 0.7 V.
+   When ``cross`` rises, the stop gate pulls stage1 to vdd and opens the
+   Miller branch, as ``park`` does, so the anode falls to the follower's
+   clamp and the pass device turns off within about 2 ns. A 5 uA
+   hysteresis current then holds the stop through the 3 to 5 mV turn-off
+   step that the falling anode couples into hold. The detector draws 91 uA
+   at tt (59 uA tail, 32 uA in its output branches), but only from the
+   switch opening to the stop (``operating_point``, tt, schematic). It
+   has no regeneration: from hold passing vin to the stop takes 5.6 to
+   6.3 ns at tt and 4.6 to 8.3 ns over the corners, and hold overshoots vin
+   by 5.6 to 12.0 mV at tt in that time (``peak_hold``, schematic).
 
 Asynchronous stop in the logic
    The raw flag sets the stop flop through ``peak && window`` without waiting
@@ -45,54 +52,73 @@ The b5 group is switched to vss on the same edge that opens the switch and
 restored as the search starts, so the holder always charges the top plate
 from about 25 mV below the input, for a pulse and for ``force`` alike.
 
+How closely hold follows the pulse decides where it crosses. At tt hold lags
+the source by 4.4 to 9.5 mV at the source's peak and crosses 3.3 to 6.2 ns
+after it. At the slow corners the lag is 12 to 24 mV and the crossing comes 8
+to 15 ns after the peak, the 0.1 V pulse the latest; at the fast corners hold
+passes a still-rising input up to 3.8 ns before the peak (``peak_hold``,
+schematic). The first stage's output current reaches M6 through the 15 kOhm
+nulling resistor, so for the first tens of nanoseconds of an event (RZ x CC is
+about 20 ns at tt) the loop acts on the error in proportion, and the pass current rises only to about 20 uA for
+the 0.1 V pulse and 103 uA for the 0.5 V pulse at ss_hot (``peak_hold``'s
+deck with the pass current saved, schematic). RS6 under M6 is
+L = 1 (it was L = 5) so that M6 gives more current for the same stage1 swing.
+
 The table gives hold less the input peak (less vin for the forced event) at
-four moments, at tt, from ``peak_hold`` in the ``signoff run`` that the README
-quotes. The nominal 25 mV of the b5 step is taken off every figure.
+five moments, at tt, from ``peak_hold`` in the ``signoff run`` that the
+README quotes. The nominal 25 mV of the b5 step is taken off every figure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Event
      - At the flag (mV)
-     - Before the stop (mV)
-     - After the stop (mV)
+     - Before park (mV)
+     - Before the restore (mV)
      - After the restore (mV)
+     - Hold's maximum (mV)
    * - 0.1 V pulse
-     - -1.51
-     - -1.53
-     - -1.23
-     - -1.52
+     - -1.77
+     - -1.78
+     - -1.42
+     - -1.70
+     - +3.07
    * - 0.3 V pulse
-     - +5.76
-     - +4.15
-     - +1.46
-     - +1.22
+     - -0.33
+     - -0.44
+     - +0.15
+     - -0.09
+     - +4.67
    * - 0.2 V pulse
-     - +3.10
-     - +2.00
-     - +0.68
-     - +0.42
+     - -0.69
+     - -0.72
+     - -0.16
+     - -0.41
+     - +4.38
    * - 0.4 V pulse
-     - +6.05
-     - +5.66
-     - +1.83
-     - +1.58
+     - -0.56
+     - -0.82
+     - -0.29
+     - -0.53
+     - +4.22
    * - 0.5 V pulse
-     - +5.63
-     - +6.30
-     - +1.87
-     - +1.62
+     - -0.95
+     - -1.34
+     - -0.89
+     - -1.13
+     - +3.55
    * - Forced event
      - no flag
-     - -1.06
-     - -1.17
-     - -1.48
+     - -1.16
+     - -1.27
+     - -1.58
+     - no peak
 
-The stop is the logic's park, which for a pulse follows the flag by about
-1 ns. The 3 to 5 mV drop after the stop is the turn-off step that the falling
-anode couples into hold. The 0.1 V pulse shows no such drop, because its hold
-no longer moves from the flag on.
+For a pulse the detector stops the holder 3.7 to 15.4 ns before park at tt, so
+hold's maximum, 3.1 to 4.7 mV above the peak, comes at the stop, and the
+turn-off step then takes hold 4.9 to 5.1 mV down. Park and the restore move
+hold by less than 0.6 mV.
 
 How the logic is clocked
 ------------------------
@@ -330,7 +356,9 @@ Stage 1 level too high for the class-AB gate
 
 Pull-up too weak
    A W 12, L 0.15 pull-up could not source 300 uA, and hold went negative in
-   the 300 uA operating point. It is now W 80, L 0.35.
+   the 300 uA operating point. It was widened to W 80, L 0.35 then; the
+   pull-up M6 is now W 24, L 0.75 in two fingers behind RS6 and carries
+   43 uA at tt with 10 uA drawn (``operating_point``, schematic).
 
 Ready level by tail-off
    Parking the OTA by turning its tail off left the anode at hold - 0.05 V,
@@ -553,9 +581,11 @@ Group lowered after the detector had stopped
 
 Crossing detector, third cut
    The cross-coupled loads went to 0.7 x, the output branches to half the
-   input current with L = 1, and the tail to 80 uA. On a 0.5 mV/ns ramp the
+   input devices' width with L = 1 (15 uA against 17.5 uA in the diodes at
+   tt), and the tail to 16 units (59 uA at tt, ``operating_point``). On a 0.5 mV/ns ramp the
    detector now trips 1.6 to 4.1 mV past the crossing. The holder's own tail
-   went from 10 to 13 units of 5 uA, so it follows the pulses at the slow
+   went from 10 to 13 units of W 2 (48.9 uA in all at tt, not the nominal
+   13 x 5 uA), so it follows the pulses at the slow
    corners more closely. The worst code error is now -5.0 LSB on the 0.1 V
    pulse at ss_hot and ss_cold (``convert`` in ``signoff run``, with the
    extracted comparator), which meets the row with no margin. At ss_cold the
@@ -865,43 +895,127 @@ False flag after the switches open
    10.4 ns at ss_cold.
 
 
-Crossing trip and holder offset
--------------------------------
+Holder stop, catch-up and offset
+--------------------------------
 
-The crossing trip now takes its decision from the sign of the Miller current. That current flows through the nulling resistor RZ (15.6 kOhm, measured at tt), so the voltage across RZ changes sign where the first stage balances. A resistor-loaded sense pair (MTA, MTB) reads it, a second stage and a push-pull output square it up, and two latches decide. The charged latch is set by a charging report after the opening, and the trip latch is set by a stopping report only once charged and armed. The arming delay (5 uA into CDL) arms the trip 7 ns after the opening at tt. The trip holds until park or ready and does not re-arm within an event. An early version took "charging" from the sense output's reset level and latched the trip 5 ns after the opening on a falling anode, so the output now reads stopping while inactive.
+None of the attempts below but the last is in the landed holder. Figures
+come from ``peak_hold``, ``convert``, ``stability`` and ``holder_offset``
+runs of the schematic, on copies of the holder's netlist.
 
-A sense resistor in series with the first stage's output (RS1, 16 to 20 kOhm with clamp diodes) was tried first. Its pole with the output node (about 50 fF) cost 11 to 17 degrees of phase margin at 300 uA, so the sensor moved to RZ, which costs about 5 degrees through the sense pair's gates. An auto-zeroed sense stage was also tried and dropped: the idle loop follows the pulse's leading edge, so the first stage is not balanced when the switch opens and the stored zero was 16 mV of RZ voltage off.
+Trip on the Miller current, not landed
+   A crossing trip took its decision from the sign of the Miller current,
+   read as the voltage across the nulling resistor RZ (15.6 kOhm at tt),
+   which changes sign where the first stage balances. A resistor-loaded
+   sense pair (MTA, MTB), a second stage and a push-pull output squared it
+   up, and two latches decided: a "charged" latch set by a charging report
+   after the opening, and the trip latch set by a stopping report only once
+   charged and armed (5 uA into CDL armed it 7 ns after the opening at tt).
+   The trip held until park or ready and did not re-arm within an event. An
+   early version took "charging" from the sense output's reset level and
+   latched the trip 5 ns after the opening on a falling anode, so the output
+   was made to read stopping while inactive. The delay from hold passing vin
+   to the stop was 4.5 to 5.2 ns at tt in a standalone holder deck (0.1 and
+   0.5 V pulses), against 5.6 to 6.3 ns for the crossing detector. About
+   1.5 ns of it is the first stage's own lag (its output current trails the
+   input error by 1.5 ns at tt, from an ac run of the first stage), 0.8 to
+   1 ns the OTA's systematic offset (hold 0.5 to 1.8 mV above vin at
+   balance), 1.3 ns the sense comparator and 0.45 ns the latches and the
+   stop inverters. A diode-loaded sense pair with cross-coupling gave 3.9 ns,
+   a larger sense tail 3.0 ns at tt, a resistor-loaded three-stage sense
+   4.5 ns. An auto-zeroed sense stage was dropped: the idle loop follows the
+   pulse's leading edge, so the first stage is not balanced when the switch
+   opens and the stored zero was 16 mV of RZ voltage off.
 
-The trip delay from hold passing vin to the stop is 4.5 to 5.2 ns at tt in a standalone holder deck (0.1 and 0.5 V pulses, schematic), against 5.6 to 6.3 ns before and the 1.5 ns row. About 1.5 ns of it is the first stage's own lag (its output current trails the input error by 1.5 ns at tt, from an ac run of the first stage), 0.8 to 1 ns the OTA's systematic offset (hold 0.5 to 1.8 mV above vin at balance, depending on the mirror sizing), 1.3 ns the sense comparator and 0.45 ns the latches and the stop inverters. Attempts at the row: diode-loaded sense pair with cross-coupling (3.9 ns), larger sense tail (3.0 ns at tt, 2.8 ns on 0.5 V), resistor-loaded three-stage sense (4.5 ns with the RZ input). The row stays missed, and the comparator alone can not meet it while the first stage lags by 1.5 ns.
-
-Sizing the OTA for 1.4 mV sigma costs phase margin at 300 uA. With the kit's coefficients (pfet_01v8_lvt 10.9 mV um, nfet_01v8 3.36 mV um) the lvt mirror (8 x 1, gm 0.13 to 0.16 mS against 0.28 mS for the pair) and the sinks (gm 0.46 mS) dominate, not the pair. The figures (holder_offset, tt, ten seeds, 0.45 V and 1 uA):
-
-========================================  ==============  ================
-Pair, sinks, mirror                        Offset sigma    Phase margin, tt
-========================================  ==============  ================
-32 x 0.5, 16 x 1, 8 x 1 (before)           5.17 mV         62 deg
-64 x 1.5, 32 x 3, 8 x 1                    2.88 mV         51.5 deg
-64 x 1.5, 32 x 3, 4 x 2                    2.15 mV         47.1 deg
-96 x 2, 32 x 3, 6 x 1.5                    2.09 mV         41.2 deg
-80 x 1.5, 36 x 4.5, 4 x 2                  1.58 mV         42.0 deg (49.1 with RS6 L = 10)
-128 x 2.5, 36 x 4.5, 3 x 3                 1.21 mV         25.0 deg
-========================================  ==============  ================
-
-The large pair costs phase through its tail node, whose gate-to-body and well capacitance ties to the pair's shared body on the tail and delays the first stage's output (ac run of the first stage: 1.36 ns against 0.58 ns). A cascode on the pair drains did not help. RS6 at L = 7 gives back about 3 degrees at ff_hot. A regular pfet mirror does not fit, because its Vsg at W/L 2 is 1.67 V at tt. With 80 x 1.5, 36 x 4.5, 4 x 2 and RS6 at L = 10 the 0.5 V pulse overshot its peak by 40 mV at tt, so that point is not usable without more work.
-
-The chosen point was 64 x 1.5, 32 x 3, 8 x 1, MGF W = 8, RS6 L = 7: offset 2.88 mV sigma (ten offsets -0.77, 0.27, 1.24, 6.01, 1.77, -1.43, 2.33, 5.39, 0.63, -3.29 mV, mean 1.21 mV), phase margin 55.4 deg at tt, 46.3 at ff_hot, 47.9 at ff_cold, 60.2 at ss_hot, 66.6 at ss_cold (stability, schematic, hold at 0.45 V only). Before the change the ten offsets were -2.24, -3.19, 1.33, 7.68, 4.79, -4.03, 0.69, 8.47, 1.23, -7.55 mV (sigma 5.17 mV). The 1.4 mV row stays missed after the recorded attempts.
-
-Crossing trip not landed
+Trip on a series sense resistor, not landed
    A trip on the drop that the first stage's output current makes across a
-   48-square res_high_po in series with stage1, latched once the first stage
-   has reported charging and an arming ramp has run out, stopped the holder
-   3.2 to 3.8 ns after hold passed vin at tt and 2.9 to 4.4 ns over the
-   corners (``peak_hold``, schematic), against 5.6 to 6.3 ns for the
-   crossing detector. Peak-hold error was -1.75 to +0.80 mV at tt and
-   -2.50 mV at ss_hot, but the 0.1 V pulse's code error at ss_hot went from
-   -5.0 to -6 LSB (``convert``, schematic), because the forced event then
-   held 1.6 mV above the pulses. The trip is therefore not in the landed
-   holder. Sizing the OTA for offset (pair 64 x 1, sinks 32 x 4) gave
-   2.3 mV sigma over ten seeds at tt but 34.6 degrees at ff_hot, and pair
-   48 x 1 with a 40-square nulling resistor gave 2.56 mV and 45.8 degrees
-   but overshot by up to 28 mV at the stop on the 0.5 V pulse.
+   48-square res_high_po in series with stage1 (clamped by a diode pair),
+   latched in the same way, stopped the holder 3.2 to 3.8 ns after hold
+   passed vin at tt and 2.9 to 4.4 ns over the corners, against 5.6 to
+   6.3 ns for the crossing detector. Peak-hold error was -1.75 to +0.80 mV
+   at tt and -2.50 mV at ss_hot, but the 0.1 V pulse's code error at ss_hot
+   went from -5.0 to -6 LSB (``convert``), because the forced event then held
+   1.6 mV above the pulses. The resistor's pole with the output node (about
+   50 fF) also cost 11 to 17 degrees of phase margin at 300 uA.
+
+Detector with hysteresis, not landed
+   The detector's cross-coupled pair at 1.05 and 1.2 times its diodes (W 8.4
+   and 9.6 against 8, MXDB back to W 8) makes it snap once it flips, but it
+   flips only after hold has passed vin by the hysteresis. The stop then
+   came 9.7 to 12.1 ns after the crossing at tt and 10.3 to 13.3 ns at
+   ss_hot, and a forced event, whose hold closes on vin slowly, stopped
+   31.8 ns after its crossing at tt with the larger ratio.
+
+Faster loop, not landed
+   With the Miller capacitor at 22 x 22 um instead of 26 x 26 (and RS6 at
+   L = 1), hold caught up earlier: at ss_hot the 0.1 V pulse lagged 9.1 mV
+   at the source's peak instead of 15.6 mV, and the larger pulses crossed
+   within 1.7 ns of their peaks. With the detector's 6.8 to 7.9 ns
+   stop delay the closer approach only moved the error to the overshoot:
+   peak-hold error -4.19 to +3.07 mV and hold's maximum spread 7.1 mV at
+   ss_hot. Phase margin was 47.9 deg at ff_cold. A nulling resistor of 24
+   squares instead of 47 made the loop ring (peak-hold error -12.0 to
+   +10.7 mV at ss_hot), and 65 or 90 squares lost phase margin (24 to
+   40 deg at the fast corners); a tail of 39 um instead of 26 um gave 41.2
+   deg at ff_cold. The phase margins over the Miller capacitor and the
+   nulling resistor, with RS6 at L = 5, from ``stability`` (least of the
+   10 uA and 300 uA points):
+
+   =================  =======  =======  =======  =======  =======
+   CC, RZ (squares)    tt       ss_hot   ss_cold  ff_hot   ff_cold
+   =================  =======  =======  =======  =======  =======
+   26 x 26, 47         62.1     63.6     69.9     56.6     56.8
+   22 x 22, 47         53.8     55.6     62.5     48.2     51.6
+   22 x 22, 65         45.4     54.6     53.9     39.8     39.4
+   22 x 22, 90         30.7     41.1     39.2     25.5     24.9
+   19 x 19, 47         46.4     48.5     55.4     41.1     44.1
+   19 x 19, 65         43.9     52.6     52.2     38.3     38.0
+   =================  =======  =======  =======  =======  =======
+
+   A faster loop needs a faster stop first: the two together are what the
+   crossing rows ask of the holder.
+
+Sizing the OTA for offset, not landed
+   Sizing the OTA for 1.4 mV sigma costs phase margin at 300 uA. With the
+   kit's coefficients (pfet_01v8_lvt 10.9 mV um, nfet_01v8 3.36 mV um) the
+   lvt mirror (8 x 1, gm 0.13 mS at tt) and the sinks (gm 0.53 mS) dominate,
+   not the pair (``operating_point``, tt). The figures (``holder_offset``,
+   tt, ten seeds, 0.45 V and 1 uA; phase margin from ``stability`` at tt):
+
+   ========================================  ==============  ================
+   Pair, sinks, mirror                        Offset sigma    Phase margin, tt
+   ========================================  ==============  ================
+   32 x 0.5, 16 x 1, 8 x 1 (landed)           5.17 mV         62 deg
+   64 x 1.5, 32 x 3, 8 x 1                    2.88 mV         51.5 deg
+   64 x 1.5, 32 x 3, 4 x 2                    2.15 mV         47.1 deg
+   96 x 2, 32 x 3, 6 x 1.5                    2.09 mV         41.2 deg
+   80 x 1.5, 36 x 4.5, 4 x 2                  1.58 mV         42.0 deg
+   128 x 2.5, 36 x 4.5, 3 x 3                 1.21 mV         25.0 deg
+   ========================================  ==============  ================
+
+   The large pair costs phase through its tail node, whose well capacitance
+   ties to the pair's shared body and delays the first stage's output (ac
+   run of the first stage: 1.36 ns against 0.58 ns). A cascode on the pair
+   drains did not help, and a regular pfet mirror does not fit, because its
+   Vsg at W/L 2 is 1.67 V at tt. With 64 x 1.5, 32 x 3, 8 x 1, MGF W 8 and
+   RS6 at L = 7 the offset was 2.88 mV sigma (ten offsets -0.77, 0.27, 1.24,
+   6.01, 1.77, -1.43, 2.33, 5.39, 0.63, -3.29 mV) with 46.3 deg at ff_hot;
+   pair 64 x 1, sinks 32 x 4 gave 2.3 mV but 34.6 deg at ff_hot; pair
+   48 x 1 with a 40-square nulling resistor gave 2.56 mV and 45.8 deg but
+   overshot by up to 28 mV at the stop on the 0.5 V pulse; 80 x 1.5,
+   36 x 4.5, 4 x 2 with RS6 at L = 10 overshot the 0.5 V pulse's peak by
+   40 mV at tt. The 1.4 mV aim stays missed after these attempts.
+
+Light degeneration of the pull-up, landed
+   RS6 went from L = 5 to L = 1, so that M6 gives more current for the same
+   stage1 swing while the loop catches up. The worst phase margin went from
+   56.6 deg (ff_hot) to 49.9 deg (ff_cold), and the ten holder offsets at
+   tt, -2.04, -2.98, 1.52, 7.88, 4.98, -3.82, 0.88, 8.65, 1.44 and -7.34 mV,
+   moved by about +0.2 mV each (signoff's sigma over the seeds 4.94 mV,
+   against 5.17 mV before). In the ``signoff run`` that the README quotes,
+   against the CI run before it on the same peak comparator:
+   peak_hold_error -2.48 to +1.62 mV over the corners (was -2.66 to
+   +1.90 mV), peak_hold_error_mismatch -1.80 to +0.92 mV (was -2.96 mV), code
+   error -5.0 to +1.8 LSB (was -5.2 to +1.4 LSB) and the ff_hot flag-delay
+   row under mismatch 0.23 ns at least (was -0.43 ns). The lag at the peak
+   hardly moved (15.6 against 17.0 mV for the 0.1 V pulse at ss_hot); the
+   gain is in where each pulse stops. RS6 at L = 2 gave about half of it.

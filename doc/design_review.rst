@@ -283,12 +283,160 @@ output that differed.
        enables.
      - ``doc/design_notes.rst``
 
+Review of the holder on the converter's sequence
+------------------------------------------------
+
+A third review ran the project's own ``peak_hold`` bench with more nodes saved
+and read the holder, the peak comparator and the holder benches; a further
+reader checked the revised holder plan by hand arithmetic (P4 rows). Figures
+in the "Covered by" column come from the ``signoff run`` that the README
+quotes unless another run is named, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - serious
+     - The crossing detector has no regeneration: from hold passing vin to
+       the holder's stop takes 5.6 to 6.3 ns at tt and 6.4 to 8.0 ns at
+       ss_hot while hold closes on vin at 1 to 2.6 mV/ns, so hold overshoots
+       by 5.8 to 14 mV, more for larger pulses. At ss_hot the 0.1 V pulse's
+       hold lags 17 mV at the peak, crosses 15 ns after it and stops below
+       it.
+     - Not mended. A regenerative trip that stops the holder within about
+       1 ns of the crossing is the fix. Two trips on the first stage's
+       output current (3.2 to 5.2 ns) and a detector with hysteresis (9.7
+       to 13.3 ns) were tried and not landed (``doc/design_notes.rst``,
+       "Holder stop, catch-up and offset"). RS6 at L = 1 moved where each
+       pulse stops enough to meet peak_hold_error at every corner (-2.48 to
+       +1.62 mV), without changing the delay.
+     - ``peak_hold`` prints each event's crossing, stop, delay and hold less
+       vin at the stop; project row holder_stop_delay (4.6 to 8.3 ns,
+       pending). Catch-up at 10 uA and below at ss_hot: the 0.1 V pulse's
+       pass current peaks at 20 uA and its lag at the peak is 15.6 mV
+       (``doc/design_notes.rst``, "How the holder stops").
+   * - R4-2
+     - serious
+     - The OTA (5.0 mV sigma) and the separate crossing detector (7.4 mV)
+       have independent offsets, so the 8.9 mV between them decides which
+       mechanism ends each event.
+     - Not mended. A trip on the OTA's own first-stage current was built
+       and not landed (R4-1). Sizing the OTA for offset reached 1.2 to
+       2.9 mV sigma only at 25 to 51.5 deg of phase margin at tt, or with
+       ringing (design notes).
+     - ``holder_offset`` over ten seeds at tt: 5.17 mV sigma before the RS6
+       change and 4.94 mV after, each seed about 0.2 mV higher.
+       peak_hold_error_mismatch met (-1.80 to +0.92 mV);
+       peak_flag_delay_mismatch_ss_hot pending (43.4 ns in sample 9); row
+       holder_offset_storage in ``signoff/pending``.
+   * - R4-3
+     - serious
+     - The peak comparator stored its balance at the baseline through a 1:2
+       mirror with a stored nulling current, so a tail that loses current at
+       a higher common mode turned into threshold: stored at 0.2 V and read
+       at 0.7 V, 6.26 mV at tt.
+     - A 1:1 mirror with a fixed nulling source (MF), so the stored balance
+       does not depend on the tail; the pair's vin-side gate sees hold while
+       tracking, so both stages store at zero difference.
+     - ``peak_comparator_check``, stored at 0.2 V and read at 0.7 V, with
+       project row peak_comparator_threshold_shift: -0.06 to +0.37 mV at the
+       five corners; ``make crossings``: -0.20 to +0.33 mV and flag delays
+       of 4.2 to 5.8 ns at the six crossings.
+   * - R4-4
+     - serious
+     - The input peak was looked for only until 0.5 ns before park, so an
+       early flag read about -0.6 ns while the source's real peak came 2 to
+       3.75 ns later.
+     - The decks save the ideal source ahead of the 300 Ohm, and the peak is
+       its maximum from the opening to the switch closing; a source still
+       rising at the event's end fails the run.
+     - ``make check-post``: the cases "input_peak: the source's peak after
+       an early stop" and "a source still rising at the event's end fails";
+       peak_flag_delay and peak_hold_error.
+   * - R4-5
+     - moderate
+     - flag_charge_spread counted the 4 mV turn-off step or not, depending
+       on whether the flag came before or after the stop.
+     - The row judges the spread over the pulses of hold's maximum less the
+       source's peak, with the same 1 mV limit, and its text says so.
+     - ``peak_hold`` figure hold_max_spread_mv: 1.61 mV at tt, up to
+       4.25 mV at ss_cold (row flag_charge_spread, pending).
+   * - R4-6
+     - moderate
+     - Sizing comments that a tt operating point contradicted: the OTA tail
+       "13 x 5 uA" carries 48.9 uA, the detector tail "16 x 5 uA" 59.2 uA,
+       the detector 91 uA, not 80; the output branches are 0.86 of the
+       input current, not half.
+     - Every current in the comments of ``peak_holder`` and
+       ``peak_comparator`` is now the one the operating point gives, and the
+       stale notes are corrected.
+     - ``make review``: ``operating_point`` at tt (holder loop closed at
+       0.45 V with 10 uA drawn; peak comparator storing), read against the
+       comments.
+   * - R4-7
+     - minor
+     - The pass device's turn-off step (-3.7 to -4.5 mV) delays the 0.1 V
+       flag by about 5 ns at ss_hot.
+     - Not changed: the flag-delay rows at ss_hot miss for the 0.1 V
+       pulse's late crossing (15 ns after the peak), which the step does
+       not set.
+     - peak_flag_delay (met, 33.4 ns at most) and
+       peak_flag_delay_mismatch_ss_hot (pending).
+   * - P4-1
+     - serious
+     - A regenerative trip released at the opening would latch on the
+       switch's -73 to -115 mV spike on vin and leave hold 25 mV low.
+     - No regenerative trip is landed. The present detector is enabled at
+       the opening and its ``cross`` is held low while inactive.
+     - ``make review``: ``opening_spike`` at tt, the peak_hold sequence with
+       the dip on vin at each opening deepened from -56..-77 mV to
+       -120..-139 mV. Every event stops 5.6 to 6.3 ns after its crossing as
+       without it, peak-hold error -0.91 to +0.69 mV against -0.93 to
+       +0.68 mV.
+   * - P4-2
+     - serious
+     - A trip on a node voltage (stage 1 or the anode) moves too little in
+       1 ns to act at the crossing.
+     - The trips tried sensed the first stage's output current (design
+       notes); none is landed.
+     - ``peak_hold`` stop delays (R4-1).
+   * - P4-3
+     - serious
+     - With a stop at the crossing, the lag at the peak becomes error: at
+       ss_hot the 0.1 V pulse lags 17 mV and crosses 15 ns after its peak.
+     - Not met: the lag at the peak is 4.4 to 9.5 mV at tt and 12 to 24 mV
+       at the slow corners; a loop fast enough to halve it (Miller
+       capacitor 22 x 22) only moved the error to the overshoot while the
+       stop is slow (design notes).
+     - ``peak_hold`` prints the lag at the source's peak and the crossing
+       time after it for every event.
+   * - P4-4
+     - serious
+     - Sizing the pair and mirror for offset costs 11 to 26 degrees of
+       phase against 11.6 degrees of room.
+     - The mirror stays 8 x 1; the sizes tried and their margins are in the
+       design notes.
+     - peak_loop_phase_margin at every corner, with the input at 0.45 and
+       0.7 V: 49.9 deg at least (ff_cold, 0.45 V); at ss_cold with hold at
+       0.7 V, 70.5 deg at 10 uA and 85.9 deg at 300 uA, where the loop gain
+       falls to 40.5 dB (31.4 dB at ss_hot). ``make crossings``: 51.7 deg
+       at least. The 0.5 V edge's slew at ss_cold is not run on its own.
+
 Runs outside CI
 ---------------
 
 ``make review`` runs these with ``benches/review/review.toml``, on the
-schematics of every block, the comparator included. The figures below come
-from one such run of the current design.
+schematics of every block, the comparator included. The rows DR1 to R3-6
+come from one such run made before the peak comparator's storage was rebuilt
+and the holder's pull-up degeneration went to L = 1, and were not repeated
+since, except R3-4 (``holder_offset``, repeated on the present holder). The
+rows R4-6 and P4-1 come from runs of the present design.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +503,22 @@ from one such run of the current design.
      - The node on the kit's diode drifts by 22.5 mV in 290 ns (38.1 mV at
        ff_hot and 45.3 mV at ss_cold), and the other two move by less than
        0.1 uV.
+   * - R4-6
+     - Holder loop closed at 0.45 V with 10 uA drawn from hold, peak
+       comparator storing with track high, tt (``operating_point``)
+     - OTA tail 48.9 uA, pair 24.4 uA each at gm/Id 12.2, fold sinks
+       42.5 uA, cascode branches 18 uA, M6 43 uA, M7 5.1 uA, M7B 28 uA,
+       MF1 60 uA; detector tail 59 uA, pair 30 uA each, diodes 17.5 uA,
+       output branches 15 uA; pass device gm/Id 23. Peak comparator tail
+       14.8 uA, second-stage load 3.2 uA, nulling source 5.0 uA, 7.3 fF of
+       gate on hold. The comments of both schematics now give these.
+   * - P4-1
+     - ``peak_hold``'s sequence with a device 1.5 times the switch's width,
+       drain and source on vin, its gate on a copy of the switch's gate, tt
+       (``opening_spike``)
+     - The dip on vin as the switch opens goes from -56..-77 mV to
+       -120..-139 mV. The holder stops 5.6 to 6.3 ns after each crossing
+       and holds within -0.91 and +0.69 mV of the peaks, as without it.
 
 Holder offset contributors
 --------------------------
@@ -431,8 +595,8 @@ Corner crossings
 process, supply, temperature and passives that the specification's ranges
 allow, with ``benches/review/crossings.toml``. The comparator is simulated
 from its extracted layout, every other block from its schematic. The limits
-are those of the project's rows, and for ``peak_comparator_check`` and
-``dac_settle``, which have no row, those that the converter's budgets give
+are those of the project's rows, and for ``peak_comparator_check`` (but its
+threshold shift, which has a project row) and ``dac_settle``, those that the converter's budgets give
 (no false flag, a flag 0 to 40 ns after the static threshold crossing,
 settling within 8 ns of the clock edge).
 
@@ -454,13 +618,13 @@ settling within 8 ns of the clock edge).
      - 1.31
      - 0.72
      - 1.65
-   * - ``stability`` phase margin (deg, at least 45)
-     - 64.9
-     - 56.6
-     - 59.3
-     - 62.3
-     - 61.9
-     - 59.2
+   * - ``stability`` phase margin, input at 0.45 and 0.7 V (deg, at least 45)
+     - 56.7
+     - 54.7
+     - 57.8
+     - 59.6
+     - 52.7
+     - 51.7
    * - ``startup`` settling (us, at most 5)
      - 0.98
      - 0.12
@@ -476,12 +640,19 @@ settling within 8 ns of the clock edge).
      - 0
      - 0
    * - ``peak_comparator_check`` flag delay (ns, 0 to 40)
-     - -3.8 (missed)
-     - 2.0
-     - 3.6
-     - 2.6
-     - -9.5 (missed)
-     - -16.3 (missed)
+     - 5.32
+     - 4.19
+     - 5.12
+     - 5.23
+     - 4.66
+     - 4.79
+   * - ``peak_comparator_check`` threshold shift, 0.2 to 0.7 V (mV, within 1)
+     - +0.32
+     - -0.20
+     - -0.17
+     - +0.33
+     - +0.05
+     - +0.26
    * - ``dac_settle`` settling (ns, at most 8)
      - 5.45
      - 4.93
@@ -490,11 +661,10 @@ settling within 8 ns of the clock edge).
      - 5.12
      - 5.00
 
-Every block works at every crossing. The peak comparator's bench misses at
-the three slow crossings with typical or low passives, where the 0.5 V
-pulse flags 3.8 to 16.3 ns before its peak. Its static thresholds there are
-still 4.4 to 5.4 mV, so the passives move the 0.5 V pulse's dynamic threshold
-by about 10 mV, and the locked slow corners, which pair slow transistors with
-high passives, do not show it. The case is listed in ``signoff/pending`` and is
-not mended yet.
-
+Every block works at every crossing, in one ``make crossings`` run on the
+present schematics (the comparator extracted). The peak comparator, which
+missed at the three slow crossings with typical or low passives before its
+storage was rebuilt (its 0.5 V pulse flagged 3.8 to 16.3 ns before the static
+threshold crossing), now flags 4.2 to 5.8 ns after it at every crossing, and
+its threshold moves by -0.20 to +0.33 mV between storage at 0.2 V and use at
+0.7 V.

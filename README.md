@@ -25,41 +25,43 @@ The datasheet, with the ports, the event timing, the operating conditions and ev
 
 ## Results
 
-The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
+The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes, here made on 8 cores on 2026-12-23 with the holder's pull-up degeneration at L = 1) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | converts_typical, converts | 4 events | 4 | every corner | convert | met |
 | top_plate_low | at least 0 V | 0.175 V | ff_cold | convert | met |
-| top_plate_high | at most 1.7 V | 0.747 V | ff_hot | convert | met |
-| peak_hold_error | within 2.5 mV | -2.59 mV | ss_hot (tt: -2.18 mV) | peak_hold | pending |
-| peak_flag_delay | 0 to 40 ns | 1.0 to 26.4 ns | ff_hot, ss_hot | peak_flag | met |
-| code_error | within 5 LSB | -5.0 LSB | ss_hot and ss_cold (tt: -1.0 and +1.0 LSB) | convert | met |
-| gain_error | within 3 % | 2.5 % | ff_hot (tt: 1.6 %) | convert | met |
+| top_plate_high | at most 1.7 V | 0.746 V | ff_hot | convert | met |
+| peak_hold_error | within 2.5 mV | -2.48 mV | ss_cold, 0.5 V pulse (tt: -0.93 to +0.68 mV) | peak_hold | met |
+| peak_flag_delay | 0 to 40 ns | 6.8 to 33.4 ns | ss_cold | peak_flag | met |
+| code_error | within 5 LSB | -5.0 LSB | ss_hot, 0.1 V pulse (ss_cold -4.2 LSB, tt +1.8 and -0.4 LSB) | convert | met |
+| gain_error | within 3 % | 2.34 % | ff_hot (tt: 1.09 %) | convert | met |
 | latch_decision | at most 3 ns | 2.46 ns | ss_cold | comparator (extracted) | met |
-| supply_current | at most 500 uA | 372 uA | tt (logic 90.3 uA from the routed design) | supply | met |
-| peak_flag_delay_mismatch | 0 to 40 ns | 4.7 to 38.3 ns | 10 samples at tt | peak_flag | met |
-| peak_hold_error_mismatch | within 2.5 mV | -3.54 mV | 10 samples at tt | peak_hold | pending |
-| code_error_mismatch | within 5 LSB | -3.8 LSB | 4 samples at tt | convert | met |
-| peak_loop_phase_margin | at least 45 deg | 56.6 deg | ff_hot | stability | met |
+| supply_current | at most 500 uA | 378 uA | tt (logic 90.3 uA from the routed design) | supply | met |
+| peak_flag_delay_mismatch | 0 to 40 ns | 9.2 to 38.8 ns | 10 samples at tt | peak_flag | met |
+| peak_hold_error_mismatch | within 2.5 mV | -1.80 to +0.92 mV | 10 samples at tt | peak_hold | met |
+| code_error_mismatch | within 5 LSB | -2.2 to +2.4 LSB | 4 samples at tt | convert | met |
+| peak_loop_phase_margin | at least 45 deg | 49.9 deg | ff_cold, input at 0.45 V (input at 0.45 and 0.7 V, 10 and 300 uA) | stability | met |
 | bias_startup | at most 5 us | 1.86 us | ff_cold | startup | met |
-| pedestal_gap (project) | within 1 mV | 4.81 mV | ff_hot (tt: 2.14 mV) | peak_hold | pending |
-| flag_charge_spread (project) | at most 1 mV | 12.1 mV | ss_cold (tt: 6.0 mV) | peak_hold | pending |
-| peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | -0.62 ns | 10 samples at ff_hot | peak_flag | pending |
-| peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 44.2 ns | 10 samples at ss_hot | peak_flag | pending |
+| pedestal_gap (project) | within 1 mV | -4.90 mV | ss_cold (tt: +0.81 mV, ff_hot +4.37 mV) | peak_hold | pending |
+| flag_charge_spread (project) | at most 1 mV | 4.25 mV | ss_cold (tt: 1.61 mV) | peak_hold | pending |
+| holder_stop_delay (project) | at most 1.5 ns | 8.35 ns | ss_cold, 0.1 V pulse (tt: 5.6 to 6.3 ns) | peak_hold | pending |
+| peak_comparator_threshold_shift (project) | within 1 mV | +0.37 mV | ss_cold (-0.06 to +0.37 mV) | peak_comparator_check | met |
+| peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | 0.23 to 36.9 ns | 10 samples at ff_hot | peak_flag | met |
+| peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 43.4 ns | 10 samples at ss_hot (2 of 30 values outside) | peak_flag | pending |
 | dnl | at most 0.7 LSB | 0.18 LSB | 40 capacitor-mismatch draws at tt | dnl (model) | met |
-| model_agreement | within 2 LSB | 2 LSB | tt, ss_hot and ss_cold (1 LSB at ff_hot and ff_cold) | model (model against schematic) | met |
+| model_agreement | within 2 LSB | 6 LSB | ss_cold, 0.5 V pulse (ss_hot 4 LSB, tt 2 LSB) | model (model against schematic) | pending |
 | logic_bench | 0 failures | 0 | 99 checks | logic | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic | met |
 | flow_routing | 0 violations | 0 | routed | flow | met |
 | flow_setup_slack | at least 0 ns | -1.71 ns | dac[9], slow Liberty corner, 5 % derate | flow | pending |
 | flow_hold_slack | at least 0 ns | 0.065 ns | fast Liberty corner, 5 % derate | flow | met |
-| fast_rate_code_error (stretch) | within 5 LSB | -16 LSB | ss_cold (tt: +0.8 and +1.4 LSB) | model | missed |
+| fast_rate_code_error (stretch) | within 5 LSB | -15 LSB | ss_cold | model | missed |
 | latch_decision_fast (stretch) | at most 1.5 ns | 2.46 ns | ss_cold | comparator (extracted) | missed |
 
 `signoff run signoff/comparator.toml` signs off the drawn preamp and latch on their own. DRC and LVS are clean, and the extracted comparator decides a 1 mV overdrive in 0.44 to 2.46 ns over the five corners. The pass at ff_hot rests on a 0.25 fF balance of the preamp's output wiring (see `doc/design_notes.rst`).
 
-The code_error row is met with no margin. With the schematic comparator and the clock phase stepped over one period at ss_cold, the 0.1 V pulse reads 5.0 to 5.2 LSB low (`make review`, recorded in `doc/design_review.rst`).
+The code_error row is met with no margin at ss_hot (-5.0 LSB on the 0.1 V pulse) and with 0.8 LSB at ss_cold. Hold still lags the small pulse at the slow corners and crosses it about 15 ns after its peak, and the holder stops 4.6 to 8.3 ns after the crossing (`doc/design_notes.rst`, "How the holder stops"). On the holder before its pull-up's degeneration went to L = 1, the clock phase stepped over one period at ss_cold read the 0.1 V pulse 5.0 to 5.2 LSB low (`make review`, recorded in `doc/design_review.rst`); that run has not been repeated on the present holder.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
