@@ -764,6 +764,18 @@ Model holder and model_agreement
       pulses: at most 2 LSB at every corner (2 at tt, ss_hot and ss_cold, 1 at
       ff_hot and ff_cold), which meets the row with no margin.
 
+   With the peak comparator's rebuilt storage the fourth model missed by
+   4 LSB at ss_hot (0.3 V pulse, CI run of that design), and with the
+   holder's pull-up degeneration at L = 1 by 6 LSB at ss_cold on the 0.5 V
+   pulse and 4 LSB at ss_hot on the 0.1 V pulse (``model`` in the
+   ``signoff run`` that the README quotes). At ss_cold the holder run's
+   0.15, 0.25 and 0.45 V pulses give pedestals of 3.3, 5.4 and 1.4 mV above
+   the model, while the convert run's 0.1, 0.3 and 0.5 V pulses need about
+   0.5, 3.8 and 3.4 mV: the two transistor runs disagree by about 2 mV for
+   pulses 50 mV apart, so no smooth pedestal carries one run to the other.
+   The holder's late stop makes its pedestal uneven in amplitude (R4-1), and
+   the row stays in ``signoff/pending``.
+
    The model reads 1 to 2 LSB high on most pulses. About half of that is the
    holder: at tt the transistors hold the 0.3 V pulse 0.8 mV below the model,
    because the top plate falls by about 3 mV as the holder parks and creeps
