@@ -957,6 +957,21 @@ Detector with hysteresis, not landed
    ss_hot, and a forced event, whose hold closes on vin slowly, stopped
    31.8 ns after its crossing at tt with the larger ratio.
 
+Faster detector output, not landed
+   The detector's output mirror at L = 0.5 (MXNA, MXNB W 4; MXPM, MXPO W 8;
+   8.7 uA in each branch at tt instead of 15 uA, a quarter of the gate
+   area on ``cross``) stopped the pulses 1.7 to 3.8 ns after their
+   crossings at ss_hot and ss_cold instead of 6.6 to 8.3 ns, and code error
+   went to -3.6 to +2.2 LSB with peak-hold error -2.11 to +1.83 mV over the
+   corners (``signoff run`` on that netlist). But its trip moved to about 2
+   to 3 mV below the crossing (the forced event stopped 2.2 mV below vin at
+   tt, before it crossed), and its mirror matches worse: under mismatch
+   some samples stopped below the peak, and the flag, which waits for vin
+   to fall below hold by its threshold, came late. peak_flag_delay_mismatch
+   failed at tt (45.9 ns, 5 of 30 values outside) and at ff_hot (52.9 ns,
+   6 of 30). A faster output needs its trip set near the crossing by the
+   devices' symmetry before it can land.
+
 Faster loop, not landed
    With the Miller capacitor at 22 x 22 um instead of 26 x 26 (and RS6 at
    L = 1), hold caught up earlier: at ss_hot the 0.1 V pulse lagged 9.1 mV

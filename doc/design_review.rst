@@ -311,8 +311,10 @@ quotes unless another run is named, all on the schematic.
        it.
      - Not mended. A regenerative trip that stops the holder within about
        1 ns of the crossing is the fix. Two trips on the first stage's
-       output current (3.2 to 5.2 ns) and a detector with hysteresis (9.7
-       to 13.3 ns) were tried and not landed (``doc/design_notes.rst``,
+       output current (3.2 to 5.2 ns), a detector with hysteresis (9.7
+       to 13.3 ns) and a faster detector output (1.7 to 3.8 ns, but a trip
+       2 to 3 mV early that failed the flag-delay rows under mismatch) were
+       tried and not landed (``doc/design_notes.rst``,
        "Holder stop, catch-up and offset"). RS6 at L = 1 moved where each
        pulse stops enough to meet peak_hold_error at every corner (-2.48 to
        +1.62 mV), without changing the delay.
