@@ -969,8 +969,16 @@ Faster detector output, not landed
    some samples stopped below the peak, and the flag, which waits for vin
    to fall below hold by its threshold, came late. peak_flag_delay_mismatch
    failed at tt (45.9 ns, 5 of 30 values outside) and at ff_hot (52.9 ns,
-   6 of 30). A faster output needs its trip set near the crossing by the
-   devices' symmetry before it can land.
+   6 of 30). The same mirror at L = 0.75 (W 6 and 12) stopped the pulses
+   3.5 to 3.8 ns after the crossing at tt and 4.9 to 6.0 ns at ss_hot and
+   ss_cold (``peak_hold`` on that netlist, nominal only), but at ff_hot the
+   forced event again stopped 1.6 mV below vin before it crossed, the case
+   that failed the flag rows under mismatch; it was not run on the whole
+   row set. A faster output needs its trip set near the crossing by the
+   devices' symmetry before it can land. A likely cause, not checked by a
+   run, is that the shorter output devices feel the different drain
+   voltages of the two mirror halves more (the PMOS diode at about 0.75 V
+   against the output near 0.9 V at the trip).
 
 Faster loop, not landed
    With the Miller capacitor at 22 x 22 um instead of 26 x 26 (and RS6 at
