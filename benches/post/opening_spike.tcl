@@ -22,16 +22,20 @@ proc opening_spike::dips {data events} {
 
 proc opening_spike::main {arguments} {
     set options [waveform::options $arguments {pulses forced vref}]
+    set step [peak_hold::group_step [dict get $options vref]]
     lassign [waveform::run_events $options] data events
+    set dips [dips $data $events]
     set number 0
-    foreach dip [dips $data $events] {
+    foreach dip $dips {
         incr number
         puts "event $number: vin dips [format %.1f $dip] mV as the switch opens"
     }
-    foreach dip [dips $data $events] {
+    foreach dip $dips {
         puts "opening_dip_mv = [format %.2f $dip]"
     }
-    peak_hold::main $arguments
+
+    # the holder's figures on the same data, as benches/post/peak_hold.tcl gives them
+    peak_hold::report [peak_hold::measure $data $events [dict get $options pulses] $step] $step
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
