@@ -7,11 +7,11 @@ XSCHEM     := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; 
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlist rtl flow power layout model convert test signoff review clean
+.PHONY: all build netlist bench rtl flow power layout model convert test signoff review clean
 
 all: build convert
 
-build: netlist rtl flow power layout model
+build: netlist bench rtl flow power layout model
 
 # netlist every leaf block
 netlist: $(NETLISTS)
@@ -20,6 +20,12 @@ netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p netlist $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist/$*.spice: no .subckt line"; rm -f $@; exit 1; }
+
+# open the holder's inverting input for the idle loop of the stability bench
+bench: build/bench/peak_holder_open_gate1.spice
+
+build/bench/peak_holder_open_gate1.spice: netlist/peak_holder.spice benches/open_gate1.tcl
+	tclsh benches/open_gate1.tcl $< $@
 
 # compile the logic for d_cosim
 rtl: build/rtl/sar_logic.vvp

@@ -7,6 +7,32 @@ each design failure met while building the converter, with its cause and its
 fix. Figures name the bench and corner and
 come from schematic simulation unless stated otherwise.
 
+How the holder waits
+--------------------
+
+While ``track`` is high the switch ties the array to vin, and the holder
+waits at its ready level (``ready`` is wired to ``track``). MGR then takes
+the OTA's inverting input from ``ready_level``, which a half-width replica of
+the pass device (MRP) holds one Vgs below the anode. The OTA so keeps the
+anode one replica Vgs above vin, and the pass device idles at about 0.8 uA,
+with 0.39 uA in MRP (operating point of ``stability``'s idle circuit at tt
+and 0.2 V, schematic), so it conducts at once when the switch opens. CSH bypasses
+the slow pole of MRP and the pair's gate, so the ready level follows the
+anode at high frequency.
+
+The idle loop is the same two-stage Miller amplifier, closed through MRP
+instead of the array. MRZ shorts the nulling resistor RZ while ``ready`` is
+high, because with RZ in place its zero keeps the idle loop's gain above unity
+up to the folded cascode's poles. MRZ is an lvt pfet on ``ready_b`` because
+stage 1 idles near 1.2 V, where an nfet with its body on vss would stay off.
+Opened at the OTA's inverting input, the idle loop has 56 to 123 degrees of
+phase margin with its unity-gain frequency at 19 to 31 MHz over the five
+corners, at inputs of 0.2 and 0.45 V (``stability``, schematic). The margins
+above 90 degrees are at ss_cold, where the pfet conducts least and what is
+left of RZ adds phase lead at the crossing. Between events the anode moves by
+0.2 to 1.15 mV peak to peak at tt once its 30 ns running mean is taken off
+(``convert``, schematic).
+
 How the holder stops
 --------------------
 
@@ -61,8 +87,8 @@ schematic). The first stage's output current reaches M6 through the 15 kOhm
 nulling resistor, so for the first tens of nanoseconds of an event (RZ x CC is
 about 20 ns at tt) the loop acts on the error in proportion, and the pass current rises only to about 20 uA for
 the 0.1 V pulse and 103 uA for the 0.5 V pulse at ss_hot (``peak_hold``'s
-deck with the pass current saved, schematic). RS6 under M6 is
-L = 1 (it was L = 5) so that M6 gives more current for the same stage1 swing.
+deck with the pass current saved, schematic). RS6 degenerates M6 only
+lightly (L = 1), so that M6 gives more current for the same stage1 swing.
 
 The table gives hold less the input peak (less vin for the forced event) at
 five moments, at tt, from ``peak_hold`` in the ``signoff run`` that the
@@ -495,6 +521,29 @@ Pulse pedestal against flat pedestal
    18.7 ns early and lifted vin by 4 mV in idle tracking, so it was not
    taken.
 
+Idle loop oscillation
+   In idle tracking the holder oscillated at 250 to 300 MHz at tt and at the
+   slow corners. Between events the anode swung 91 to 127 mV peak to peak in
+   ``convert`` at tt (its 30 ns running mean taken off), and the oscillation
+   reached vin through the switch. The device that was to short RZ while
+   ready was an nfet (W 1, L 0.15) with its gate on ``ready`` and its body on
+   vss. Stage 1 idles near 1.17 V at tt, where that nfet's threshold with body
+   effect lies above its 0.63 V of gate drive, so it was off and the whole
+   15.6 kOhm stayed in the Miller branch. Its zero held the idle loop's gain
+   near +9 dB from 10 to 150 MHz, with CSH passing the anode onto the
+   inverting input, until the folded cascode's poles took the phase past
+   -180 degrees. Opened at the OTA's inverting input, the idle loop had -2.7
+   and -5.7 degrees of phase margin at tt (inputs 0.2 and 0.45 V), -6.2 and
+   -10.7 at ss_hot, -13.9 and -17.1 at ss_cold, +2.9 and +0.7 at ff_cold and
+   +32.9 and +12.8 at ff_hot (``stability``, schematic). No bench had shown it,
+   because ``stability`` held ``ready`` low and measured the charging loop
+   alone, and ``convert`` read only the codes. MRZ is now an lvt pfet (W 8,
+   L 0.35) on ``ready_b``. At W 1 and W 2 it left 5 and 29 degrees at
+   ss_cold, where it conducts least, and at W 4 the ss_cold loop gain stayed
+   within 1 dB of unity from 40 to 110 MHz. Removing CSH instead gave -2 to
+   +2 degrees at ss_cold. The switch's junctions cost the charging loop at
+   most 0.4 degrees.
+
 Whole converter
 ---------------
 
@@ -910,8 +959,8 @@ False flag after the switches open
 Holder stop, catch-up and offset
 --------------------------------
 
-None of the attempts below but the last is in the landed holder. Figures
-come from ``peak_hold``, ``convert``, ``stability`` and ``holder_offset``
+Of the attempts below, the pull-up's degeneration and the wider tail of the
+last entry are in the present holder. Figures come from ``peak_hold``, ``convert``, ``stability`` and ``holder_offset``
 runs of the schematic, on copies of the holder's netlist.
 
 Trip on the Miller current, not landed
@@ -1040,17 +1089,31 @@ Sizing the OTA for offset, not landed
    36 x 4.5, 4 x 2 with RS6 at L = 10 overshot the 0.5 V pulse's peak by
    40 mV at tt. The 1.4 mV aim stays missed after these attempts.
 
-Light degeneration of the pull-up, landed
+Light degeneration of the pull-up to L = 1
    RS6 went from L = 5 to L = 1, so that M6 gives more current for the same
    stage1 swing while the loop catches up. The worst phase margin went from
    56.6 deg (ff_hot) to 49.9 deg (ff_cold), and the ten holder offsets at
    tt, -2.04, -2.98, 1.52, 7.88, 4.98, -3.82, 0.88, 8.65, 1.44 and -7.34 mV,
    moved by about +0.2 mV each (signoff's sigma over the seeds 4.94 mV,
-   against 5.17 mV before). In the ``signoff run`` that the README quotes,
-   against the CI run before it on the same peak comparator:
+   against 5.17 mV before). In the ``signoff run`` made then, against the CI
+   run before it on the same peak comparator:
    peak_hold_error -2.48 to +1.62 mV over the corners (was -2.66 to
    +1.90 mV), peak_hold_error_mismatch -1.80 to +0.92 mV (was -2.96 mV), code
    error -5.0 to +1.8 LSB (was -5.2 to +1.4 LSB) and the ff_hot flag-delay
    row under mismatch 0.23 ns at least (was -0.43 ns). The lag at the peak
    hardly moved (15.6 against 17.0 mV for the 0.1 V pulse at ss_hot); the
    gain is in where each pulse stops. RS6 at L = 2 gave about half of it.
+
+Peak-hold error at ss_cold after the idle repair
+   With the idle loop quiet, each event starts from the settled ready level
+   instead of a random phase of the oscillation, and the 0.5 V pulse at
+   ss_cold was held 2.51 mV below the mean pedestal (``signoff run``), just
+   outside the 2.5 mV of peak_hold_error, against 2.48 mV before. MRZ at W 4
+   and W 6 gave 2.51 mV too (``peak_hold`` at ss_cold). RS6 halved, as two
+   L = 1 resistors in parallel, gave 2.98 mV. RS6 at L = 1.5 gave 2.33 mV at
+   ss_cold, but the fifth mismatch sample at tt then read -2.51 mV (it was
+   -2.41 mV at L = 1), and L = 1.25 gave -2.42 and -2.46 mV. The tail at
+   W 28 gave 2.22 mV but cut the charging loop's margin at ff_cold to
+   46.9 degrees. The tail went from W 26 to W 27 (50.7 uA at tt), which gives
+   -2.36 mV at ss_cold and -2.44 mV in the fifth sample at tt (``peak_hold``,
+   samples 1 to 5), and 48.2 degrees of charging margin at ff_cold.

@@ -429,6 +429,12 @@ quotes unless another run is named, all on the schematic.
        0.7 V, 70.5 deg at 10 uA and 85.9 deg at 300 uA, where the loop gain
        falls to 40.5 dB (31.4 dB at ss_hot). ``make crossings``: 51.7 deg
        at least. The 0.5 V edge's slew at ss_cold is not run on its own.
+   * - I1
+     - serious
+     - Idle tracking at tt and the slow corners: the holder oscillates near
+       270 MHz, because the nfet meant to short RZ while ready stays off.
+     - MRZ is an lvt pfet on ``ready_b``.
+     - peak_idle_loop_phase_margin; ``convert`` prints anode_idle_swing_mv.
 
 Runs outside CI
 ---------------

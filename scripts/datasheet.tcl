@@ -26,7 +26,8 @@ set rows {
     {peak_flag_delay_mismatch "Peak flag delay under mismatch" "10 fixed-seed samples at tt" peak_flag}
     {latch_decision "Latch decision time" "1 mV overdrive" comparator}
     {supply_current "Supply current" "2 MS/s, 0.5 V pulses, reference current excluded" supply}
-    {peak_loop_phase_margin "Holder loop phase margin" "hold capacitance of the array" stability}
+    {peak_loop_phase_margin "Holder charging loop phase margin" "pass device at 10 and 300 uA, input at 0.45 and 0.7 V, hold capacitance of the array" stability}
+    {peak_idle_loop_phase_margin "Holder idle loop phase margin" "idle tracking, switch closed, input at 0.2 and 0.45 V behind 300 Ohm" stability}
     {bias_startup "Bias start-up time" "supply ramp" startup}
     {model_agreement "Model against transistor codes" "0.1, 0.3, 0.5 V pulses and forced zero, same corner" model}
     {dnl "Differential nonlinearity" "40 fixed-seed capacitor-mismatch draws at tt" dnl}

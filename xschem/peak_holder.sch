@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l58 lab=casc}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l60 lab=vss}
 T {cascode gate, folds sit near 0.25 V} 780 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MT L=1 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l61 lab=tail_top}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l64 lab=vdd}
-T {tail, 48.9 uA at tt, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
+T {tail, 50.7 uA at tt, sets the Miller slew for the 0.5 V edge at ss_cold} 980 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l66 lab=park}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l69 lab=fold1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l70 lab=gate1}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l71 lab=tail}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l72 lab=tail}
-T {lvt pair, 24.4 uA each at tt, gm/Id 12.2, works down to 0.2 V inputs} -20 545 0 0 0.2 0.2 {}
+T {lvt pair, 25.3 uA each at tt, gm/Id 12.1, works down to 0.2 V inputs} -20 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 500 0 0 {name=M2 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l73 lab=fold2}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l74 lab=vin}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l77 lab=fold1}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l78 lab=nb}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l80 lab=vss}
-T {fold sinks, 42.5 uA each at tt, 18 uA left in each cascode branch} 380 545 0 0 0.2 0.2 {}
+T {fold sinks, 42.5 uA each at tt, 17 uA left in each cascode branch} 380 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MS2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l81 lab=fold2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l82 lab=nb}
@@ -163,7 +163,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1200 750 0 0 {name=RS6 W=5.73 L=1 model=re
 C {devices/lab_pin.sym} 1200 720 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1200 780 0 0 {name=l110 lab=source6}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l111 lab=vss}
-T {light degeneration, L = 1: more pull-up drive to catch the pulse up, phase margin 49.9 deg at ff_cold} 1180 795 0 0 0.2 0.2 {}
+T {light degeneration, L = 1: more pull-up drive to catch the pulse up, phase margin 48.2 deg at ff_cold} 1180 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l112 lab=anode}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l113 lab=nb}
@@ -186,12 +186,12 @@ C {devices/lab_pin.sym} 600 720 0 0 {name=l124 lab=stage1_rz}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l125 lab=zero}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l126 lab=vss}
 T {nulling resistor, damps the hold loop at low pass current} 580 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MRZ L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=MRZ L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l127 lab=stage1_rz}
-C {devices/lab_pin.sym} 780 750 0 0 {name=l128 lab=ready}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l128 lab=ready_b}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l129 lab=zero}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l130 lab=vss}
-T {shorts RZ so the ready loop sees plain Miller compensation} 780 795 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l130 lab=vdd}
+T {shorts RZ while ready, whose zero would hold the idle loop above unity gain to 200 MHz. A pfet, because stage1 idles near 1.2 V, where an nfet on a vss body stays off} 780 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 750 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 720 0 0 {name=l131 lab=zero}
 C {devices/lab_pin.sym} 1000 780 0 0 {name=l132 lab=anode}

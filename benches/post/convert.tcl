@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 namespace eval convert {
     variable columns {time v(vin) v(ready) v(xdut.track) v(xdut.top) v(code9) v(code8)
         v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)}
+    variable idle_columns {time v(xdut.xholder.anode)}
 
     # The trigger is searched from this long before an event's start.
     variable before_start 5e-9
@@ -19,6 +20,13 @@ namespace eval convert {
     # A pulse's code must lie within this many LSB (5 % of full scale) of
     # its nominal height above the zero code.
     variable code_window 51
+
+    # The holder's anode is read in idle tracking from this time to the first
+    # event, and from this long after each closing of the switch to the next
+    # event, with its running mean over the span below taken off.
+    variable idle_from 150e-9
+    variable idle_settle 100e-9
+    variable mean_span 30e-9
 }
 
 # Read the deck's event table (convert_events.txt unless named)
@@ -125,6 +133,50 @@ proc convert::events {folder} {
     return $found
 }
 
+# Signal less its running mean, at the samples of a window
+# The mean is centred and spans span, so only samples at least span/2 inside
+# the window are returned.
+proc convert::less_mean {times values from to span} {
+    set half [expr {$span / 2.0}]
+    if {$to - $from <= $span} {
+        error "window from [waveform::nanoseconds $from] ns to [waveform::nanoseconds $to] ns is not longer than the [waveform::nanoseconds $span] ns mean"
+    }
+    set residuals {}
+    set index [expr {[waveform::index_before $times [expr {$from + $half}]] + 1}]
+    set count [llength $times]
+    while {$index < $count && [lindex $times $index] <= $to - $half} {
+        set time [lindex $times $index]
+        set mean [expr {[waveform::integral $times $values [expr {$time - $half}] [expr {$time + $half}]] / $span}]
+        lappend residuals [expr {[lindex $values $index] - $mean}]
+        incr index
+    }
+    if {[llength $residuals] < 2} {
+        error "window from [waveform::nanoseconds $from] ns to [waveform::nanoseconds $to] ns holds too few samples"
+    }
+    return $residuals
+}
+
+# Peak-to-peak of the holder's anode in each idle-tracking window
+# Returns one value in V for the time before the first event and one for
+# each gap between two events.
+proc convert::idle_swings {folder events} {
+    variable idle_columns
+    variable idle_from
+    variable idle_settle
+    variable mean_span
+    set data [waveform::read_data [file join $folder convert_waveforms.txt] $idle_columns]
+    set times [dict get $data time]
+    set anode [dict get $data v(xdut.xholder.anode)]
+    set from $idle_from
+    set swings {}
+    foreach event $events {
+        set to [dict get $event start]
+        lappend swings [waveform::spread [less_mean $times $anode $from $to $mean_span]]
+        set from [expr {[dict get $event closed] + $idle_settle}]
+    }
+    return $swings
+}
+
 # Codes of a convert run in bench order
 proc convert::codes {folder} {
     return [lmap event [events $folder] {dict get $event code}]
@@ -204,7 +256,7 @@ proc convert::measure {events supply vref} {
     return [dict create rows $rows figures $figures]
 }
 
-proc convert::report {result} {
+proc convert::report {result {swings {}}} {
     foreach row [dict get $result rows] {
         set ready [expr {([dict get $row ready] - [dict get $row start]) * 1e9}]
         set reset_error [expr {[dict get $row reset_error] * 1e3}]
@@ -219,6 +271,9 @@ proc convert::report {result} {
         }
     }
     waveform::print_figures [dict get $result figures]
+    foreach swing $swings {
+        puts [format "anode_idle_swing_mv = %.6g" [expr {$swing * 1e3}]]
+    }
 }
 
 proc convert::main {arguments} {
@@ -231,7 +286,7 @@ proc convert::main {arguments} {
 
     # find the events, judge them and print
     set events [events $folder]
-    report [measure $events $supply [dict get $options vref]]
+    report [measure $events $supply [dict get $options vref]] [idle_swings $folder $events]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

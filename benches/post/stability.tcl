@@ -8,8 +8,9 @@ namespace eval stability {
 
 # Read the deck's runs
 # Returns a dict with sweep (its first and last frequency) and runs, a list
-# of dicts with run (the number in the data file's name), current (the
-# pass device current) and level (the input level), in run order.
+# of dicts with loop (charging or idle), run (the number in the data file's
+# name), current (the pass device current, charging loop only) and level (the
+# input level), in the file's order.
 proc stability::runs {folder} {
     set path [file join $folder stability_runs.txt]
     set rows [waveform::read_rows $path]
@@ -20,15 +21,37 @@ proc stability::runs {folder} {
     set runs {}
     foreach row [waveform::rows_named $rows run $path 3] {
         lassign $row run current level
-        if {![string is digit -strict $run]} {
-            error "results file $path: run $run is not a whole number"
-        }
-        lappend runs [dict create run $run current $current level $level]
+        lappend runs [dict create loop charging run $run current $current level $level]
     }
-    if {[llength $runs] == 0} {
-        error "results file $path lists no run"
+    foreach row [waveform::rows_named $rows idle $path 2] {
+        lassign $row run level
+        lappend runs [dict create loop idle run $run level $level]
+    }
+    foreach run $runs {
+        if {![string is digit -strict [dict get $run run]]} {
+            error "results file $path: run [dict get $run run] is not a whole number"
+        }
+    }
+    foreach loop {charging idle} {
+        set count 0
+        foreach run $runs {
+            if {[dict get $run loop] eq $loop} {
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "results file $path lists no $loop loop run"
+        }
     }
     return [dict create sweep [lindex $sweep 0] runs $runs]
+}
+
+# Name a run in messages and in the printed figures
+proc stability::title {run} {
+    if {[dict get $run loop] eq "idle"} {
+        return "idle loop, input at [dict get $run level] V"
+    }
+    return [format "pass device at %.4g uA, input at %s V" [expr {[dict get $run current] * 1e6}] [dict get $run level]]
 }
 
 # Check that a run covers the whole sweep
@@ -67,14 +90,15 @@ proc stability::main {arguments} {
         set data [waveform::read_data $path $stability::columns frequency]
         expect_sweep $data [dict get $table sweep] $path
         if {[catch {margins $data} result]} {
-            error "pass device at [format %.4g [expr {[dict get $run current] * 1e6}]] uA, input at [dict get $run level] V: $result"
+            error "[title $run]: $result"
         }
         lappend rows [dict merge $run $result]
     }
     foreach row $rows {
-        puts [format "pass device at %.4g uA, input at %s V" [expr {[dict get $row current] * 1e6}] [dict get $row level]]
+        puts [title $row]
+        set prefix [expr {[dict get $row loop] eq "idle" ? "idle_" : ""}]
         foreach name {dc_gain_db unity_gain_mhz phase_margin_deg} {
-            puts [format "%s = %.6g" $name [dict get $row $name]]
+            puts [format "%s%s = %.6g" $prefix $name [dict get $row $name]]
         }
     }
 }

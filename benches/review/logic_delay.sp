@@ -128,6 +128,7 @@ cload0 code0 0 5f
 .csparam height4 = {height4}
 .save v(vin) v(ready) v(xdut.track) v(xdut.top) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.xholder.anode)
 .tran 0.1n 2300n 0 0.5n
 
 .control
@@ -144,7 +145,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata convert_waveforms.txt v(vin) v(ready) v(xdut.track) v(xdut.top)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-+ v(code1) v(code0)
++ v(code1) v(code0) v(xdut.xholder.anode)
 .endc
 
 .end

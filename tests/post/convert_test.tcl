@@ -19,6 +19,7 @@ test "convert: figures of the known case" {
     near_list [figures $output gain_error_pct] {1.5625} 1e-9
     near_list [figures $output top_plate_min_v] {0.175} 1e-9
     near_list [figures $output top_plate_max_v] {0.74} 1e-9
+    near_list [figures $output anode_idle_swing_mv] {8 2 6 4} 1e-9
 }
 
 test "convert: errors of opposite sign and extremes in other events" {
@@ -41,6 +42,24 @@ test "convert: events, codes and edges in bench order" {
         near [expr {([dict get $event closed] - [dict get $event start]) * 1e9}] 285 1e-6
         near [dict get $event low] $low 1e-9
         near [expr {([dict get $event top_at_reset] - [dict get $event vin_at_reset]) * 1e3}] 0.1 1e-6
+    }
+}
+
+test "convert: the anode's swing comes from idle tracking alone" {
+    set events [convert::events [file join $cases convert]]
+    set swings [convert::idle_swings [file join $cases convert] $events]
+    near_list [lmap swing $swings {expr {$swing * 1e3}}] {8 2 6 4} 1e-6
+    set times {0 10 20 30 40 50 60}
+    set values {0 1 2 3 4 5 6}
+    near_list [convert::less_mean $times $values 0 60 30] {0 0 0} 1e-12
+}
+
+test "convert: a window no longer than the mean fails" {
+    if {![catch {convert::less_mean {0 10e-9 20e-9 30e-9} {0 1 0 1} 0 30e-9 30e-9} message]} {
+        error "no error"
+    }
+    if {![string match "*not longer than the 30.00 ns mean*" $message]} {
+        error "message: $message"
     }
 }
 
@@ -73,6 +92,7 @@ test "convert: missing, truncated and broken runs fail" {
     refuses convert.tcl [file join $cases convert_no_trigger] $convert_arguments "event 1 (start at 900.00 ns): no trigger"
     refuses convert.tcl [file join $cases convert_cut_short] $convert_arguments "event 3 (start at 1900.00 ns): the data ends before the reset time"
     refuses convert.tcl [file join $cases convert_missing_column] $convert_arguments "no column v(code3)"
+    refuses convert.tcl [file join $cases convert_missing_anode] $convert_arguments "no column v(xdut.xholder.anode)"
     refuses convert.tcl [file join $cases convert_nan_value] $convert_arguments "'nan' is not a number"
     refuses convert.tcl [file join $cases convert_time_back] $convert_arguments "time goes back"
     refuses convert.tcl [file join $cases absent] $convert_arguments "no results file"
