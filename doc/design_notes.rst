@@ -26,12 +26,13 @@ high, because with RZ in place its zero keeps the idle loop's gain above unity
 up to the folded cascode's poles. MRZ is an lvt pfet on ``ready_b`` because
 stage 1 idles near 1.2 V, where an nfet with its body on vss would stay off.
 Opened at the OTA's inverting input, the idle loop has 56 to 123 degrees of
-phase margin with its unity-gain frequency at 19 to 31 MHz over the five
-corners, at inputs of 0.2 and 0.45 V (``stability``, schematic). The margins
-above 90 degrees are at ss_cold, where the pfet conducts least and what is
-left of RZ adds phase lead at the crossing. Between events the anode moves by
-0.2 to 1.15 mV peak to peak at tt once its 30 ns running mean is taken off
-(``convert``, schematic).
+phase margin with its unity-gain frequency at 19 to 33 MHz over the five
+corners, at inputs of 0.2 and 0.45 V (``stability`` in the ``signoff run``
+that the README quotes, schematic). The margins above 90 degrees are at
+ss_cold, where the pfet conducts least and what is left of RZ adds phase
+lead at the crossing. Between events the anode moves by 0.2 to 1.1 mV peak to
+peak at tt once its 30 ns running mean is taken off (``convert`` in the same
+run).
 
 How the holder stops
 --------------------

@@ -25,30 +25,31 @@ The datasheet, with the ports, the event timing, the operating conditions and ev
 
 ## Results
 
-The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes, here made on 8 cores on 2026-12-23 with the holder's pull-up degeneration at L = 1) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
+The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes, here made by `.ci/run` in a fresh clone on 8 cores on 2026-12-24, with the holder's idle loop repaired and its tail at W 27) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | converts_typical, converts | 4 events | 4 | every corner | convert | met |
 | top_plate_low | at least 0 V | 0.175 V | ff_cold | convert | met |
 | top_plate_high | at most 1.7 V | 0.746 V | ff_hot | convert | met |
-| peak_hold_error | within 2.5 mV | -2.48 mV | ss_cold, 0.5 V pulse (tt: -0.93 to +0.68 mV) | peak_hold | met |
-| peak_flag_delay | 0 to 40 ns | 6.8 to 33.4 ns | ss_cold | peak_flag | met |
-| code_error | within 5 LSB | -5.0 LSB | ss_hot, 0.1 V pulse (ss_cold -4.2 LSB, tt +1.8 and -0.4 LSB) | convert | met |
-| gain_error | within 3 % | 2.34 % | ff_hot (tt: 1.09 %) | convert | met |
+| peak_hold_error | within 2.5 mV | -2.36 mV | ss_cold, 0.5 V pulse (tt: -0.91 to +0.56 mV) | peak_hold | met |
+| peak_flag_delay | 0 to 40 ns | 6.9 to 30.1 ns | ff_hot and ss_cold | peak_flag | met |
+| code_error | within 5 LSB | -2.4 LSB | ss_cold, 0.1 V pulse (ss_hot -2.2 LSB, tt +1.2 and +0.4 LSB) | convert | met |
+| gain_error | within 3 % | 2.50 % | ff_hot (tt: 1.25 %) | convert | met |
 | latch_decision | at most 3 ns | 2.46 ns | ss_cold | comparator (extracted) | met |
 | supply_current | at most 500 uA | 378 uA | tt (logic 90.3 uA from the routed design) | supply | met |
-| peak_flag_delay_mismatch | 0 to 40 ns | 9.2 to 38.8 ns | 10 samples at tt | peak_flag | met |
+| peak_flag_delay_mismatch | 0 to 40 ns | 9.8 to 37.0 ns | 10 samples at tt | peak_flag | met |
 | peak_hold_error_mismatch | within 2.5 mV | -1.80 to +0.92 mV | 10 samples at tt | peak_hold | met |
 | code_error_mismatch | within 5 LSB | -2.2 to +2.4 LSB | 4 samples at tt | convert | met |
-| peak_loop_phase_margin | at least 45 deg | 49.9 deg | ff_cold, input at 0.45 V (input at 0.45 and 0.7 V, 10 and 300 uA) | stability | met |
+| peak_loop_phase_margin | at least 45 deg | 48.2 deg | ff_cold, charging loop, 300 uA, input at 0.45 V (pass device at 10 and 300 uA, input at 0.45 and 0.7 V) | stability | met |
+| peak_idle_loop_phase_margin | at least 45 deg | 56.0 deg | ff_hot, input at 0.45 V (idle tracking, switch closed, input at 0.2 and 0.45 V) | stability | met |
 | bias_startup | at most 5 us | 1.86 us | ff_cold | startup | met |
-| pedestal_gap (project) | within 1 mV | -4.90 mV | ss_cold (tt: +0.81 mV, ff_hot +4.37 mV) | peak_hold | pending |
-| flag_charge_spread (project) | at most 1 mV | 4.25 mV | ss_cold (tt: 1.61 mV) | peak_hold | pending |
-| holder_stop_delay (project) | at most 1.5 ns | 8.35 ns | ss_cold, 0.1 V pulse (tt: 5.6 to 6.3 ns) | peak_hold | pending |
+| pedestal_gap (project) | within 1 mV | +4.58 mV | ff_hot (tt: +1.48 mV, ss_cold -3.58 mV) | peak_hold | pending |
+| flag_charge_spread (project) | at most 1 mV | 3.95 mV | ss_cold (tt: 1.44 mV) | peak_hold | pending |
+| holder_stop_delay (project) | at most 1.5 ns | 8.41 ns | ss_cold, 0.1 V pulse (tt: 5.6 to 6.3 ns) | peak_hold | pending |
 | peak_comparator_threshold_shift (project) | within 1 mV | +0.37 mV | ss_cold (-0.06 to +0.37 mV) | peak_comparator_check | met |
 | peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | 0.23 to 36.9 ns | 10 samples at ff_hot | peak_flag | met |
-| peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 43.4 ns | 10 samples at ss_hot (2 of 30 values outside) | peak_flag | pending |
+| peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 40.5 ns | 10 samples at ss_hot (1 of 30 values outside) | peak_flag | pending |
 | dnl | at most 0.7 LSB | 0.18 LSB | 40 capacitor-mismatch draws at tt | dnl (model) | met |
 | model_agreement | within 2 LSB | 6 LSB | ss_cold, 0.5 V pulse (ss_hot 4 LSB, tt 2 LSB) | model (model against schematic) | pending |
 | logic_bench | 0 failures | 0 | 99 checks | logic | met |
@@ -61,7 +62,7 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 
 `signoff run signoff/comparator.toml` signs off the drawn preamp and latch on their own. DRC and LVS are clean, and the extracted comparator decides a 1 mV overdrive in 0.44 to 2.46 ns over the five corners. The pass at ff_hot rests on a 0.25 fF balance of the preamp's output wiring (see `doc/design_notes.rst`).
 
-The code_error row is met with no margin at ss_hot (-5.0 LSB on the 0.1 V pulse) and with 0.8 LSB at ss_cold. Hold still lags the small pulse at the slow corners and crosses it about 15 ns after its peak, and the holder stops 4.6 to 8.3 ns after the crossing (`doc/design_notes.rst`, "How the holder stops"). On the holder before its pull-up's degeneration went to L = 1, the clock phase stepped over one period at ss_cold read the 0.1 V pulse 5.0 to 5.2 LSB low (`make review`, recorded in `doc/design_review.rst`); that run has not been repeated on the present holder.
+Hold still lags the small pulse at the slow corners and crosses it after its peak, and the holder stops 4.6 to 8.4 ns after the crossing (`doc/design_notes.rst`, "How the holder stops"), which the pending rows pedestal_gap, flag_charge_spread and holder_stop_delay show. The clock phase stepped over one period (`make review`) has not been run on the present holder.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
