@@ -316,10 +316,11 @@ quotes unless another run is named, all on the schematic.
        2 to 3 mV early that failed the flag-delay rows under mismatch) were
        tried and not landed (``doc/design_notes.rst``,
        "Holder stop, catch-up and offset"). RS6 at L = 1 moved where each
-       pulse stops enough to meet peak_hold_error at every corner (-2.48 to
-       +1.62 mV), without changing the delay.
+       pulse stops enough to meet peak_hold_error at every corner, without
+       changing the delay. With the idle loop repaired and the tail at W 27
+       it is -2.36 to +1.61 mV.
      - ``peak_hold`` prints each event's crossing, stop, delay and hold less
-       vin at the stop; project row holder_stop_delay (4.6 to 8.3 ns,
+       vin at the stop; project row holder_stop_delay (4.6 to 8.4 ns,
        pending). Catch-up at 10 uA and below at ss_hot: the 0.1 V pulse's
        pass current peaks at 20 uA and its lag at the peak is 15.6 mV
        (``doc/design_notes.rst``, "How the holder stops").
@@ -334,8 +335,8 @@ quotes unless another run is named, all on the schematic.
        ringing (design notes).
      - ``holder_offset`` over ten seeds at tt: 5.17 mV sigma before the RS6
        change and 4.94 mV after, each seed about 0.2 mV higher.
-       peak_hold_error_mismatch met (-1.80 to +0.92 mV);
-       peak_flag_delay_mismatch_ss_hot pending (43.4 ns in sample 9); row
+       peak_hold_error_mismatch met;
+       peak_flag_delay_mismatch_ss_hot pending (40.5 ns in sample 9); row
        holder_offset_storage in ``signoff/pending``.
    * - R4-3
      - serious
@@ -367,8 +368,8 @@ quotes unless another run is named, all on the schematic.
        on whether the flag came before or after the stop.
      - The row judges the spread over the pulses of hold's maximum less the
        source's peak, with the same 1 mV limit, and its text says so.
-     - ``peak_hold`` figure hold_max_spread_mv: 1.61 mV at tt, up to
-       4.25 mV at ss_cold (row flag_charge_spread, pending).
+     - ``peak_hold`` figure hold_max_spread_mv: 1.44 mV at tt, up to
+       3.95 mV at ss_cold (row flag_charge_spread, pending).
    * - R4-6
      - moderate
      - Sizing comments that a tt operating point contradicted: the OTA tail
@@ -425,10 +426,11 @@ quotes unless another run is named, all on the schematic.
      - The mirror stays 8 x 1; the sizes tried and their margins are in the
        design notes.
      - peak_loop_phase_margin at every corner, with the input at 0.45 and
-       0.7 V: 49.9 deg at least (ff_cold, 0.45 V); at ss_cold with hold at
-       0.7 V, 70.5 deg at 10 uA and 85.9 deg at 300 uA, where the loop gain
-       falls to 40.5 dB (31.4 dB at ss_hot). ``make crossings``: 51.7 deg
-       at least. The 0.5 V edge's slew at ss_cold is not run on its own.
+       0.7 V: 48.2 deg at least (ff_cold, 0.45 V); at ss_cold with hold at
+       0.7 V, 70.5 deg at 10 uA and 84.5 deg at 300 uA, where the loop gain
+       falls to 40.9 dB (31.5 dB at ss_hot). ``make crossings`` gave
+       51.7 deg at least on the holder with its tail at W 26, and was not
+       repeated. The 0.5 V edge's slew at ss_cold is not run on its own.
    * - I1
      - serious
      - Idle tracking at tt and the slow corners: the holder oscillates near
