@@ -59,8 +59,8 @@ Crossing detector
    at tt (59 uA tail, 32 uA in its output branches), but only from the
    switch opening to the stop (``operating_point``, tt, schematic). It
    has no regeneration: from hold passing vin to the stop takes 5.6 to
-   6.3 ns at tt and 4.6 to 8.3 ns over the corners, and hold overshoots vin
-   by 5.6 to 12.0 mV at tt in that time (``peak_hold``, schematic).
+   6.3 ns at tt and 4.6 to 8.4 ns over the corners, and hold overshoots vin
+   by 5.4 to 11.7 mV at tt in that time (``peak_hold``, schematic).
 
 Asynchronous stop in the logic
    The raw flag sets the stop flop through ``peak && window`` without waiting
@@ -80,15 +80,16 @@ restored as the search starts, so the holder always charges the top plate
 from about 25 mV below the input, for a pulse and for ``force`` alike.
 
 How closely hold follows the pulse decides where it crosses. At tt hold lags
-the source by 4.4 to 9.5 mV at the source's peak and crosses 3.3 to 6.2 ns
-after it. At the slow corners the lag is 12 to 24 mV and the crossing comes 8
-to 15 ns after the peak, the 0.1 V pulse the latest; at the fast corners hold
-passes a still-rising input up to 3.8 ns before the peak (``peak_hold``,
-schematic). The first stage's output current reaches M6 through the 15 kOhm
+the source by 2.5 to 8.1 mV at the source's peak and crosses 2.0 to 4.2 ns
+after it. At the slow corners the lag is 9 to 20 mV and the crossing comes 7
+to 12 ns after the peak, the 0.1 V pulse the latest; at the fast corners hold
+passes a still-rising input up to 4.3 ns before the peak (``peak_hold`` in
+the ``signoff run`` that the README quotes, schematic). The first stage's output current reaches M6 through the 15 kOhm
 nulling resistor, so for the first tens of nanoseconds of an event (RZ x CC is
 about 20 ns at tt) the loop acts on the error in proportion, and the pass current rises only to about 20 uA for
 the 0.1 V pulse and 103 uA for the 0.5 V pulse at ss_hot (``peak_hold``'s
-deck with the pass current saved, schematic). RS6 degenerates M6 only
+deck with the pass current saved, schematic, run on the holder with its tail
+at W 26 and before the idle loop's repair). RS6 degenerates M6 only
 lightly (L = 1), so that M6 gives more current for the same stage1 swing.
 
 The table gives hold less the input peak (less vin for the forced event) at
@@ -106,45 +107,45 @@ README quotes. The nominal 25 mV of the b5 step is taken off every figure.
      - After the restore (mV)
      - Hold's maximum (mV)
    * - 0.1 V pulse
-     - -1.77
-     - -1.78
-     - -1.42
-     - -1.70
-     - +3.07
-   * - 0.3 V pulse
-     - -0.33
-     - -0.44
-     - +0.15
-     - -0.09
-     - +4.67
-   * - 0.2 V pulse
-     - -0.69
-     - -0.72
-     - -0.16
-     - -0.41
-     - +4.38
-   * - 0.4 V pulse
-     - -0.56
-     - -0.82
-     - -0.29
-     - -0.53
-     - +4.22
-   * - 0.5 V pulse
-     - -0.95
-     - -1.34
+     - -1.24
+     - -1.25
      - -0.89
-     - -1.13
-     - +3.55
+     - -1.16
+     - +3.61
+   * - 0.3 V pulse
+     - +0.06
+     - -0.04
+     - +0.55
+     - +0.31
+     - +5.05
+   * - 0.2 V pulse
+     - -0.17
+     - -0.20
+     - +0.39
+     - +0.14
+     - +4.97
+   * - 0.4 V pulse
+     - +0.04
+     - -0.21
+     - +0.29
+     - +0.05
+     - +4.80
+   * - 0.5 V pulse
+     - -0.36
+     - -0.76
+     - -0.33
+     - -0.58
+     - +4.10
    * - Forced event
      - no flag
-     - -1.16
-     - -1.27
-     - -1.58
+     - -1.30
+     - -1.42
+     - -1.73
      - no peak
 
-For a pulse the detector stops the holder 3.7 to 15.4 ns before park at tt, so
-hold's maximum, 3.1 to 4.7 mV above the peak, comes at the stop, and the
-turn-off step then takes hold 4.9 to 5.1 mV down. Park and the restore move
+For a pulse the detector stops the holder 3.8 to 16.5 ns before park at tt, so
+hold's maximum, 3.6 to 5.1 mV above the peak, comes at the stop, and the
+turn-off step then takes hold 4.9 to 5.2 mV down. Park and the restore move
 hold by less than 0.6 mV.
 
 How the logic is clocked
