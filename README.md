@@ -39,8 +39,8 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | latch_decision | at most 3 ns | 2.46 ns | ss_cold | comparator (extracted) | met |
 | supply_current | at most 500 uA | 378 uA | tt (logic 90.3 uA from the routed design) | supply | met |
 | peak_flag_delay_mismatch | 0 to 40 ns | 9.8 to 37.0 ns | 10 samples at tt | peak_flag | met |
-| peak_hold_error_mismatch | within 2.5 mV | -1.80 to +0.92 mV | 10 samples at tt | peak_hold | met |
-| code_error_mismatch | within 5 LSB | -2.2 to +2.4 LSB | 4 samples at tt | convert | met |
+| peak_hold_error_mismatch | within 2.5 mV | -2.44 to +1.30 mV | 10 samples at tt | peak_hold | met |
+| code_error_mismatch | within 5 LSB | -4.2 to +2.2 LSB | 4 samples at tt | convert | met |
 | peak_loop_phase_margin | at least 45 deg | 48.2 deg | ff_cold, charging loop, 300 uA, input at 0.45 V (pass device at 10 and 300 uA, input at 0.45 and 0.7 V) | stability | met |
 | peak_idle_loop_phase_margin | at least 45 deg | 56.0 deg | ff_hot, input at 0.45 V (idle tracking, switch closed, input at 0.2 and 0.45 V) | stability | met |
 | bias_startup | at most 5 us | 1.86 us | ff_cold | startup | met |
@@ -48,7 +48,7 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | flag_charge_spread (project) | at most 1 mV | 3.95 mV | ss_cold (tt: 1.44 mV) | peak_hold | pending |
 | holder_stop_delay (project) | at most 1.5 ns | 8.41 ns | ss_cold, 0.1 V pulse (tt: 5.6 to 6.3 ns) | peak_hold | pending |
 | peak_comparator_threshold_shift (project) | within 1 mV | +0.37 mV | ss_cold (-0.06 to +0.37 mV) | peak_comparator_check | met |
-| peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | 0.23 to 36.9 ns | 10 samples at ff_hot | peak_flag | met |
+| peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | 2.85 to 36.5 ns | 10 samples at ff_hot | peak_flag | met |
 | peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 40.5 ns | 10 samples at ss_hot (1 of 30 values outside) | peak_flag | pending |
 | dnl | at most 0.7 LSB | 0.18 LSB | 40 capacitor-mismatch draws at tt | dnl (model) | met |
 | model_agreement | within 2 LSB | 6 LSB | ss_cold, 0.5 V pulse (ss_hot 4 LSB, tt 2 LSB) | model (model against schematic) | pending |
