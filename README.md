@@ -37,7 +37,7 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | code_error | within 5 LSB | -2.4 LSB | ss_cold, 0.1 V pulse (ss_hot -2.2 LSB, tt +1.2 and +0.4 LSB) | convert | met |
 | gain_error | within 3 % | 2.50 % | ff_hot (tt: 1.25 %) | convert | met |
 | latch_decision | at most 3 ns | 2.46 ns | ss_cold | comparator (extracted) | met |
-| supply_current | at most 500 uA | 378 uA | tt (logic 90.3 uA from the routed design) | supply | met |
+| supply_current | at most 500 uA | 380 uA | tt (logic 90.3 uA from the routed design) | supply | met |
 | peak_flag_delay_mismatch | 0 to 40 ns | 9.8 to 37.0 ns | 10 samples at tt | peak_flag | met |
 | peak_hold_error_mismatch | within 2.5 mV | -2.44 to +1.30 mV | 10 samples at tt | peak_hold | met |
 | code_error_mismatch | within 5 LSB | -4.2 to +2.2 LSB | 4 samples at tt | convert | met |
@@ -50,14 +50,14 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | peak_comparator_threshold_shift (project) | within 1 mV | +0.37 mV | ss_cold (-0.06 to +0.37 mV) | peak_comparator_check | met |
 | peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | 2.85 to 36.5 ns | 10 samples at ff_hot | peak_flag | met |
 | peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 40.5 ns | 10 samples at ss_hot (1 of 30 values outside) | peak_flag | pending |
-| dnl | at most 0.7 LSB | 0.18 LSB | 40 capacitor-mismatch draws at tt | dnl (model) | met |
-| model_agreement | within 2 LSB | 6 LSB | ss_cold, 0.5 V pulse (ss_hot 4 LSB, tt 2 LSB) | model (model against schematic) | pending |
+| dnl | at most 0.7 LSB | 0.14 LSB | 40 capacitor-mismatch draws at tt | dnl (model) | met |
+| model_agreement | within 2 LSB | 3 LSB | ss_cold (2 of 14 values outside) | model (model against schematic) | pending |
 | logic_bench | 0 failures | 0 | 99 checks | logic | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic | met |
 | flow_routing | 0 violations | 0 | routed | flow | met |
 | flow_setup_slack | at least 0 ns | -1.71 ns | dac[9], slow Liberty corner, 5 % derate | flow | pending |
 | flow_hold_slack | at least 0 ns | 0.065 ns | fast Liberty corner, 5 % derate | flow | met |
-| fast_rate_code_error (stretch) | within 5 LSB | -15 LSB | ss_cold | model | missed |
+| fast_rate_code_error (stretch) | within 5 LSB | -12.8 LSB | ss_cold | model | missed |
 | latch_decision_fast (stretch) | at most 1.5 ns | 2.46 ns | ss_cold | comparator (extracted) | missed |
 
 `signoff run signoff/comparator.toml` signs off the drawn preamp and latch on their own. DRC and LVS are clean, and the extracted comparator decides a 1 mV overdrive in 0.44 to 2.46 ns over the five corners. The pass at ff_hot rests on a 0.25 fF balance of the preamp's output wiring (see `doc/design_notes.rst`).
