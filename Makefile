@@ -127,8 +127,9 @@ clean:
 
 # design-review runs outside CI: a pulse during a conversion, an over-range
 # pulse, a flag still high at re-arm, a clock edge just before the 0.5 V
-# trigger, the clock phase over one period at ss_cold and ff_hot, the p-well
-# junction models, the holder offset cases and the routed logic's delays
+# trigger, the clock phase over one period at ff_hot (signoff run steps it at
+# ss_cold and ss_hot), the p-well junction models, the holder offset cases and
+# the routed logic's delays
 REVIEW := benches/review/review.toml
 review: build
 	@mkdir -p build/review
@@ -137,8 +138,6 @@ review: build
 	signoff sim $(REVIEW) rearm --corner tt --samples 0 | tee build/review/rearm.log
 	signoff sim $(REVIEW) convert --corner tt --samples 0 \
 	  --at clock_delay=6.6n | tee build/review/edge_before_trigger.log
-	signoff sim $(REVIEW) convert --corner ss_cold --samples 0 \
-	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase_ss_cold.log
 	signoff sim $(REVIEW) convert --corner ff_hot --samples 0 \
 	  --at clock_delay=1n,5n,9n,13n | tee build/review/clock_phase_ff_hot.log
 	signoff sim $(REVIEW) pwell_diode --corner tt --samples 0 | tee build/review/pwell_diode.log

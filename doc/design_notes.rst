@@ -91,6 +91,11 @@ the 0.1 V pulse and 103 uA for the 0.5 V pulse at ss_hot (``peak_hold``'s
 deck with the pass current saved, schematic, run on the holder with its tail
 at W 26 and before the idle loop's repair). RS6 degenerates M6 only
 lightly (L = 1), so that M6 gives more current for the same stage1 swing.
+The nulling resistor also sets where the pulses stop against a flat input:
+the pulses are held 3.58 mV below the forced event's level at ss_cold and
+4.58 mV above it at ff_hot (pedestal_gap in the ``signoff run`` that the
+README quotes), and a smaller RZ raises the pulses at every corner (see
+"Code error at other phases of the clock" below).
 
 The table gives hold less the input peak (less vin for the forced event) at
 five moments, at tt, from ``peak_hold`` in the ``signoff run`` that the
@@ -663,6 +668,41 @@ Holder offset over the mismatch samples
    18 times the gate area and put about 2 pF on vin, so offset storage
    during idle tracking, as in the peak comparator, is the intended fix. It
    is not built yet.
+
+Code error at other phases of the clock
+   ``convert`` runs with its first clock edge at 5 ns, while pulses meet the
+   60 MHz clock at any phase. On the holder before the idle loop's repair,
+   ``make review`` stepped the first edge to 1, 5, 9 and 13 ns at ss_cold,
+   and the 0.1 V pulse read -5.2 LSB at three of them. The phase moves the
+   0.1 and 0.5 V codes by 1 LSB, and the row had no margin left, because at
+   the slow corners the pulses are held below their peaks while the forced
+   event is held near its input (pedestal_gap). The project's row
+   code_error_clock_phase now runs ``convert`` at ss_cold and ss_hot with the
+   first edge at 1, 5, 9 and 13 ns inside ``signoff run``. On the present
+   holder (idle loop repaired, tail at W 27) it reads -2.4 to +1.8 LSB at
+   ss_cold and -2.2 to +0.4 LSB at ss_hot over the four phases (``signoff
+   sim``, schematic), so the idle repair alone brought the row back inside
+   its limit.
+
+   The slow-corner pedestal itself is not mended. Each sizing tried moved the
+   pulses' pedestal against the forced event's the same way at every corner.
+   The figures are pedestal_gap at ss_cold and at ff_hot, against -3.58 and
+   +4.58 mV (the CI run's ``peak_hold`` decks rerun with the holder patched,
+   schematic):
+
+   - RZ of 40 squares instead of 47: -1.02 and +5.32 mV, +3.30 mV at tt and
+     +0.53 mV at ss_hot. The ff_hot gap grew by 16 %, and at tt the 0.1 V
+     pulse sat 2.26 mV below the mean pedestal, the pattern of the tt
+     mismatch samples that already read -2.44 mV. Charging margin 56.4 deg
+     at ff_cold (``stability``).
+   - RZ of 60 squares: -7.01 and +2.94 mV.
+   - M7B at W 24 instead of 16: -3.93 and +4.26 mV.
+   - The detector's tail MXT at W 40 instead of 32: -3.59 and +4.39 mV.
+
+   None was landed. A nulling resistor that falls at the slow corners against
+   the fast ones, or a holder bias that does not drop at ss_cold (3.75 uA
+   against 5.02 uA at tt), would move the two ends towards each other; neither
+   was tried.
 
 Comparator layout
 -----------------

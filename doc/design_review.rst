@@ -437,6 +437,13 @@ quotes unless another run is named, all on the schematic.
        270 MHz, because the nfet meant to short RZ while ready stays off.
      - MRZ is an lvt pfet on ``ready_b``.
      - peak_idle_loop_phase_margin; ``convert`` prints anode_idle_swing_mv.
+   * - C1
+     - minor
+     - code_error was run at one clock phase; at ss_cold the 0.1 V pulse read
+       -5.2 LSB at other phases.
+     - After the idle repair it holds; the slow-corner pedestal is not mended.
+     - code_error_clock_phase: ss_cold and ss_hot, first edge at 1, 5, 9,
+       13 ns.
 
 Runs outside CI
 ---------------
@@ -462,12 +469,12 @@ rows R4-6 and P4-1 come from runs of the present design.
        nothing, and the 0.1 V code is within 1 LSB of the one in
        ``convert``, ready 289.6 ns after its start.
    * - DR8, R3-3
-     - ``convert`` with the first clock edge at 1, 5, 9 and 13 ns, at
-       ss_cold and at ff_hot
+     - ``convert`` with the first clock edge at 1, 5, 9 and 13 ns at ff_hot
+       (``signoff run`` steps the same phases at ss_cold and ss_hot, row
+       code_error_clock_phase)
      - All four events converted and reset by 340 ns at every phase. The
-       codes move by at most 1 LSB with the phase. Code error -5.2 to +1.0
-       LSB at ss_cold (the 0.1 V pulse misses the row by 0.2 LSB at three
-       phases) and +1.4 to +2.8 LSB at ff_hot.
+       codes move by at most 1 LSB with the phase. Code error +1.4 to +2.8
+       LSB at ff_hot.
    * - G1
      - ``convert`` at ss_hot with the array code delayed by 2.9 ns and the
        strobe by 2.4 ns in a copy of the converter's top level, the routed
