@@ -67,7 +67,13 @@ Ports
      - Rises with a new code and falls when the next event starts
    * - peak
      - out
-     - Raw peak flag, for time-stamping
+     - Raw peak flag, for time-stamping. In a pulse event only its first
+       rise marks the peak: the peak comparator goes on comparing vin with
+       the top plate while the search switches the array, so the flag can
+       rise again during the search, as it does for three or four of the
+       five pulses of ``peak_hold`` at each corner (schematic, in the run of
+       the table below). In a forced event it marks nothing, and it rises
+       during the search in that run at every corner
    * - busy
      - out
      - High from an accepted trigger or force until the code
@@ -106,11 +112,16 @@ pulse and of the forced event at typical (``convert`` bench).
      - next edge
      - edge 19
 
-Launch ``force`` and the release of ``rst_n`` from the rising edge of
-``clk``, because ``force`` enters the enable of a clock gate in the logic.
-Hold ``force`` high until ``busy`` rises, because a ``force`` that is high
-only on the edge that re-arms the logic starts nothing. Keep ``rst_n`` low for
-at least one clock cycle after the supply is up.
+Launch ``force`` and the release of ``rst_n`` from the rising edge of ``clk``,
+because ``force`` enters the enable of a clock gate in the logic. Hold
+``force`` high until ``busy`` rises, because a ``force`` that is high only on
+the edge that re-arms the logic starts nothing. Keep ``rst_n`` low for at
+least one clock cycle after the supply is up. The codes are wrong for the
+first microseconds after the supply and the reference are up, while the
+reference's divider settles vcm and vtrig, and in that time an event can start
+without an input. Discard the events of that time. No bench of the project
+measures how long the divider takes to settle, so the time to wait is not
+given here.
 
 Operating conditions
 --------------------
@@ -169,7 +180,8 @@ Characteristics
 
 The table is written by ``make datasheet`` from the figures that
 ``signoff run signoff/sylvan_peak.toml`` and ``signoff run
-signoff/comparator.toml`` leave in ``spec/values.csv``. Min and max are taken
+signoff/comparator.toml`` leave in ``spec/values.csv``, here from the CI run
+that the README's results table quotes. Min and max are taken
 over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where the
 condition says so, over the fixed-seed mismatch samples. Typ is the figure at
 tt without mismatch, the largest in size where tt gives one for each pulse.

@@ -25,7 +25,7 @@ instead of the array. MRZ shorts the nulling resistor RZ while ``ready`` is
 high, because with RZ in place its zero keeps the idle loop's gain above unity
 up to the folded cascode's poles. MRZ is an lvt pfet on ``ready_b`` because
 stage 1 idles near 1.2 V, where an nfet with its body on vss would stay off.
-Opened at the OTA's inverting input, the idle loop has 56 to 123 degrees of
+Opened at the OTA's inverting input, the idle loop has 55.7 to 123.7 degrees of
 phase margin with its unity-gain frequency at 19 to 33 MHz over the five
 corners, at inputs of 0.2 and 0.45 V (``stability`` in the ``signoff run``
 that the README quotes, schematic). The margins above 90 degrees are at

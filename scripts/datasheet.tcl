@@ -14,6 +14,7 @@ set sources [list \
 # extracted ones.
 set rows {
     {code_error "Code error, 0.1 and 0.3 V pulses" "zero code subtracted, gain normalised to the 0.5 V pulse, 2 MS/s" convert}
+    {code_error_clock_phase "Code error over the clock phase" "as above, first clock edge at 1, 5, 9 and 13 ns, ss_cold and ss_hot" convert}
     {code_error_mismatch "Code error under mismatch" "as above, 4 fixed-seed samples at tt" convert}
     {gain_error "Gain error" "0.5 V pulse against the zero code" convert}
     {top_plate_low "Top plate, lowest" "trigger to switch closing, four events" convert}

@@ -25,7 +25,7 @@ The datasheet, with the ports, the event timing, the operating conditions and ev
 
 ## Results
 
-The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes, here made by `.ci/run` in a fresh clone on 8 cores on 2026-12-24, with the holder's idle loop repaired and its tail at W 27) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
+The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run that CI makes, here made by `.ci/run` in a fresh clone on 8 cores on 2026-12-24, with the holder's idle loop repaired, its tail at W 27 and the row code_error_clock_phase; `make datasheet` wrote the datasheet's table from the same run) on the schematics of every block except the comparator, whose preamp and latch are simulated from the netlists that Magic extracts from their drawn layouts. The dnl and fast-rate rows come from the real-number model of the chain, whose parameters come from block runs at the same corner, and the logic and flow rows from the SAR logic alone. The table gives the worst value over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), or over the fixed-seed mismatch samples.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -42,12 +42,12 @@ The figures come from one run of `signoff run signoff/sylvan_peak.toml` (the run
 | peak_hold_error_mismatch | within 2.5 mV | -2.44 to +1.30 mV | 10 samples at tt | peak_hold | met |
 | code_error_mismatch | within 5 LSB | -4.2 to +2.2 LSB | 4 samples at tt | convert | met |
 | peak_loop_phase_margin | at least 45 deg | 48.2 deg | ff_cold, charging loop, 300 uA, input at 0.45 V (pass device at 10 and 300 uA, input at 0.45 and 0.7 V) | stability | met |
-| peak_idle_loop_phase_margin | at least 45 deg | 56.0 deg | ff_hot, input at 0.45 V (idle tracking, switch closed, input at 0.2 and 0.45 V) | stability | met |
+| peak_idle_loop_phase_margin | at least 45 deg | 55.7 deg | ff_hot, input at 0.45 V (idle tracking, switch closed, input at 0.2 and 0.45 V) | stability | met |
 | bias_startup | at most 5 us | 1.86 us | ff_cold | startup | met |
 | pedestal_gap (project) | within 1 mV | +4.58 mV | ff_hot (tt: +1.48 mV, ss_cold -3.58 mV) | peak_hold | pending |
 | flag_charge_spread (project) | at most 1 mV | 3.95 mV | ss_cold (tt: 1.44 mV) | peak_hold | pending |
 | holder_stop_delay (project) | at most 1.5 ns | 8.41 ns | ss_cold, 0.1 V pulse (tt: 5.6 to 6.3 ns) | peak_hold | pending |
-| code_error_clock_phase (project) | within 5 LSB | -2.4 LSB | ss_cold, 0.1 V pulse, first clock edge at 5, 9 and 13 ns (ss_cold -2.4 to +1.8 LSB, ss_hot -2.2 to +0.4 LSB over the first edge at 1, 5, 9 and 13 ns; `signoff sim`, not the CI run) | convert | met |
+| code_error_clock_phase (project) | within 5 LSB | -2.4 LSB | ss_cold, 0.1 V pulse, first clock edge at 5, 9 and 13 ns (ss_cold -2.4 to +1.8 LSB, ss_hot -2.2 to +0.4 LSB over the first edge at 1, 5, 9 and 13 ns) | convert | met |
 | peak_comparator_threshold_shift (project) | within 1 mV | +0.37 mV | ss_cold (-0.06 to +0.37 mV) | peak_comparator_check | met |
 | peak_flag_delay_mismatch_ff_hot (project) | 0 to 40 ns | 2.85 to 36.5 ns | 10 samples at ff_hot | peak_flag | met |
 | peak_flag_delay_mismatch_ss_hot (project) | 0 to 40 ns | 40.5 ns | 10 samples at ss_hot (1 of 30 values outside) | peak_flag | pending |
@@ -116,7 +116,7 @@ The logic's input is named `force_start`, because `force` is a Verilog keyword. 
 | force | in | Starts an event without a trigger (zero-amplitude code), launched from the rising edge of clk and held until busy rises |
 | code[9:0] | out | Result, valid while `ready` is high |
 | ready | out | Rises with a new code, falls when the next event starts |
-| peak | out | Raw peak flag, for time-stamping |
+| peak | out | Raw peak flag, for time-stamping. In a pulse event only its first rise marks the peak: the peak comparator goes on comparing vin with the top plate while the search switches the array, so the flag can rise again during the search, as it does for three or four of the five pulses of `peak_hold` at each corner (schematic, in the run that the results quote). In a forced event it marks nothing, and it rises during the search in that run at every corner |
 | busy | out | High from an accepted trigger or force until the code |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
