@@ -692,8 +692,8 @@ Code error at other phases of the clock
 
    - RZ of 40 squares instead of 47: -1.02 and +5.32 mV, +3.30 mV at tt and
      +0.53 mV at ss_hot. The ff_hot gap grew by 16 %, and at tt the 0.1 V
-     pulse sat 2.26 mV below the mean pedestal, the pattern of the tt
-     mismatch samples that already read -2.44 mV. Charging margin 56.4 deg
+     pulse sat 2.26 mV below the mean pedestal, the pattern of the fifth
+     tt mismatch sample, which already reads -2.44 mV. Charging margin 56.4 deg
      at ff_cold (``stability``).
    - RZ of 60 squares: -7.01 and +2.94 mV.
    - M7B at W 24 instead of 16: -3.93 and +4.26 mV.
